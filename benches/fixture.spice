@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* fixture.spice  sources and IF load around the top cell
+* ----------------------------------------------------------------------------
+* The deck sets a_rf, f_rf, a_rf2, f_rf2, a_lo, f_lo, ramp and t_ramp.
+* Amplitudes are the open-circuit peak of each 50 ohm source.
+
+.include ../cells/dome_ladder.spice
+
+* Supply and reference current
+* ramp = 1 starts both from zero, ramp = 0 holds them steady.
+Vdd   vdd  0    PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+Iref  vdd  iref PWL(0 {100u*(1-ramp)} {t_ramp} 100u)
+
+* RF, two antiphase 50 ohm sources with a second tone each
+Vrfp  rfsp  0     DC 0 AC 0.5     SIN(0 {a_rf}  {f_rf}  0 0 0)
+Vrfp2 rfsp2 rfsp  DC 0            SIN(0 {a_rf2} {f_rf2} 0 0 0)
+Rrfp  rfsp2 rfp   50
+Vrfn  rfsn  0     DC 0 AC 0.5 180 SIN(0 {a_rf}  {f_rf}  0 0 180)
+Vrfn2 rfsn2 rfsn  DC 0            SIN(0 {a_rf2} {f_rf2} 0 0 180)
+Rrfn  rfsn2 rfn   50
+
+* LO, two antiphase 50 ohm sources
+Vlop  losp  0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 0)
+Rlop  losp  lop   50
+Vlon  losn  0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 180)
+Rlon  losn  lon   50
+
+* IF load
+Rload ifp  ifn  1k
+Cload ifp  ifn  0.5p
+
+Xdut  vdd 0 rfp rfn lop lon ifp ifn iref dome_ladder

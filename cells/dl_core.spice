@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------------
+* dl_core.spice  TCT sub-tail, RF pair, switching quad, IF pair
+* ----------------------------------------------------------------------------
+
+.subckt dl_core gp gn vtail lbp lbn qp qn igp ign ifp ifn vss
+
+* TCT sub-tail
+* 20 fingers of the 10/0.3 unit that dl_bias mirrors from iref, so I_T = 20 iref
+XMT  tail vtail vss  vss sky130_fd_pr__nfet_01v8 w=200 l=0.3  nf=20 ad=29   as=31.9 pd=205.8 ps=226.38
+
+* RF source-coupled pair
+* 1 mA each at about 0.24 V effective overdrive sets IIP3, W*L = 4.5 um2 for offset
+XM1  sp   gp    tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9  ps=39.48
+XM2  sn   gn    tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9  ps=39.48
+
+* Switching quad
+* wide enough that 0.5 mA at the LO crossing needs under 0.95 V of Vgs at ss_cold
+XM3  qp   lbp   sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
+XM4  qn   lbn   sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
+XM5  qp   lbn   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
+XM6  qn   lbp   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
+
+* IF common-source pair
+* 0.8 mA each from the 5/0.3 replica in dl_bias, L = 0.3 keeps ro well above the load
+XM7  ifp  igp   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+XM8  ifn  ign   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+
+* Wire loads, estimated
+* These leave when the core is drawn and extracted.
+Cwire_tail tail vss 12f
+Cwire_sp   sp   vss 8f
+Cwire_sn   sn   vss 8f
+
+.ends dl_core

@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* dl_rf_input.spice  RF termination, coupling and pair gate bias
+* ----------------------------------------------------------------------------
+
+.subckt dl_rf_input rfp rfn gp gn vgrf vss
+
+* Termination, 50 ohm a side
+* Four 200 ohm legs in parallel, because one 50 ohm leg would be mostly head resistance
+XRtp1 rfp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtp2 rfp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtp3 rfp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtp4 rfp vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtn1 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtn2 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtn3 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+XRtn4 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+
+* AC coupling
+* 2 pF is 80 ohm at 1 GHz against the high-impedance pair gate, bottom plate on the pin side
+XCcp  gp  rfp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCcn  gn  rfn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* Gate bias
+* 5 kohm with the 2 pF coupling gives a 10 ns time constant
+XRbp  gp  vgrf vss sky130_fd_pr__res_high_po w=0.69 l=9.5
+XRbn  gn  vgrf vss sky130_fd_pr__res_high_po w=0.69 l=9.5
+
+.ends dl_rf_input
