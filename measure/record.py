@@ -133,6 +133,12 @@ def read_record(path, names=()):
     # vectors by name
     vectors = {}
     for name, column, is_complex in layout:
+        if name == scale_name:
+            if not np.array_equal(data[:, column], scale):
+                raise MeasureError(f"{path}: column {column + 1} is named "
+                                   f"{scale_name!r} but differs from the "
+                                   f"scale")
+            continue
         if is_complex:
             vectors[name] = data[:, column] + 1j * data[:, column + 1]
         else:
@@ -155,7 +161,10 @@ def _numeric(token):
 def _layout(path, header):
     scale_name = header[0]
     names = header[1:]
-    if scale_name in names:
+
+    # `wrdata ... all` writes the scale once more as the first vector.
+    repeats = [index for index, name in enumerate(names) if name == scale_name]
+    if repeats and repeats != [0]:
         raise MeasureError(f"{path}: scale {scale_name!r} repeats in the "
                            f"header (set wr_singlescale before wrdata)")
 

@@ -109,6 +109,13 @@ def test_ac_record_mixes_real_and_complex():
                                np.abs(loop.vector("loop_one")), rtol=1e-7)
 
 
+def test_repeated_scale_column_is_dropped():
+    noise = record("every_vector.txt")
+    assert noise.scale.tolist() == [1e8, 2.4e9]
+    assert list(noise.vectors) == ["inoise_spectrum", "onoise_spectrum"]
+    assert noise.vector("onoise_spectrum").tolist() == [3e-9, 1e-9]
+
+
 def test_vector_spellings():
     two_tone = record("two_tone.txt")
     assert two_tone.vector("if_p") is two_tone.vector("v(if_p)")
@@ -128,6 +135,7 @@ def test_vector_spellings():
     ("non_increasing.txt", "time does not increase at line 4"),
     ("no_header.txt",      "not vector names"),
     ("two_scales.txt",     "wr_singlescale"),
+    ("scale_differs.txt",  "differs from the scale"),
 ])
 def test_faulty_record_raises(name, message):
     with pytest.raises(MeasureError, match=message) as caught:

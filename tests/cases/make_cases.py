@@ -164,6 +164,13 @@ def small():
                    "vdd#branch": [0.0, -1e-3, -2e-3, -3e-3]})
 
 
+def every_vector():
+    """A noise record written with `wrdata ... all`, which repeats the
+    scale as the first vector."""
+    return table(["frequency", "frequency", "inoise_spectrum", "onoise_spectrum"],
+                 [[1e8, 2.4e9], [1e8, 2.4e9], [2e-9, 4e-9], [3e-9, 1e-9]])
+
+
 def faults():
     lines = small().splitlines(keepends=True)
     body = "".join(lines)
@@ -187,6 +194,9 @@ def faults():
         "two_scales.txt":     ("written without wr_singlescale",
                                table(["time", "v(a)", "time", "v(b)"],
                                      [[0, 1e-12], [0, 0.5], [0, 1e-12], [0, 0.7]])),
+        "scale_differs.txt":  ("scale repeated as the first vector with other values",
+                               table(["frequency", "frequency", "onoise_spectrum"],
+                                     [[1e8, 2.4e9], [1e8, 2.5e9], [3e-9, 1e-9]])),
     }
 
 
@@ -228,6 +238,9 @@ def build_cases():
         "loop.txt": (
             "AC return ratios with one and two poles, flat and crossing twice",
             loop()),
+        "every_vector.txt": (
+            "noise record written with wrdata all, scale repeated as a vector",
+            every_vector()),
     }
     cases.update(faults())
 

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# nf_post.py  DSB noise figure estimate from frozen-switch .noise
+# ----------------------------------------------------------------------------
+# Noise that enters ahead of the quad is white and only changes sign under
+# commutation, so its IF output density equals its frozen-state density. It
+# is taken at the RF (2.4 GHz), relative to the source's own share there.
+# Noise that enters after the quad is taken at the IF (100 MHz). The DSB
+# reference is the source noise of the two sidebands at the fundamental,
+# 8/pi^2 of its frozen-state share, so both ratios are scaled by pi^2/8.
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from measure import MeasureError, print_figures, read_record
+
+F_IF       = 100e6
+F_RF       = 2.4e9
+STATES     = ("high", "low")
+SOURCE     = ("rnrfp", "rnrfn")
+DOWNSTREAM = ("xnloads.", "xncore.xm7.", "xncore.xm8.")
+COPY       = ("xn",) + SOURCE
+
+# Per-device totals as ngspice names them, subparts (_thermal, .id) left out
+TOTALS = (re.compile(r"^onoise\.m\.(.+\.)msky130_fd_pr__[np]fet_01v8$"),
+          re.compile(r"^onoise_r\.(.+\.)r(?:body|head)$"),
+          re.compile(r"^onoise_(r[a-z0-9]+)$"))
+
+
+def contributors(record):
+    """Squared output density of every device, keyed by instance path."""
+    shares = {}
+    for name, density in record.vectors.items():
+        for pattern in TOTALS:
+            match = pattern.match(name)
+            if match:
+                path = match.group(1)
+                shares[path] = shares.get(path, 0.0) + np.abs(density) ** 2
+                break
+    total = np.abs(record.vector("onoise_spectrum")) ** 2
+    summed = sum(shares.values())
+    if not np.allclose(summed, total, rtol=1e-2):
+        raise MeasureError(f"{record.path}: device shares sum to "
+                           f"{np.sqrt(summed)} V/rtHz, the total is "
+                           f"{np.sqrt(total)} V/rtHz")
+    return shares, total
+
+
+def point(record, frequency):
+    index = np.flatnonzero(np.isclose(record.scale, frequency, rtol=1e-9))
+    if index.size != 1:
+        raise MeasureError(f"{record.path}: no point at {frequency:.9g} Hz")
+    return int(index[0])
+
+
+def state(path):
+    record = read_record(path, ["onoise_spectrum", "inoise_spectrum"])
+    shares, total = contributors(record)
+    rf, intermediate = point(record, F_RF), point(record, F_IF)
+
+    source = sum(shares[name] for name in SOURCE)
+    outside = sum(value for name, value in shares.items()
+                  if not name.startswith(COPY))
+    if np.any(outside > 1e-3 * total):
+        raise MeasureError(f"{path}: noise from outside the frozen copy")
+
+    after = sum(value for name, value in shares.items()
+                if name.startswith(DOWNSTREAM))
+    ahead = total - after - outside
+
+    factor = ahead[rf] / source[rf] + after[intermediate] / source[intermediate]
+    output = ahead[rf] * source[intermediate] / source[rf] + after[intermediate]
+    gain = 2 * np.abs(record.vector("onoise_spectrum")[intermediate]
+                      / record.vector("inoise_spectrum")[intermediate])
+    return factor, output, source[intermediate], gain
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    results = [state(folder / f"nf_{name}.data") for name in STATES]
+    factor, output, source, gain = (np.mean(values) for values in zip(*results))
+
+    reference = 8 / math.pi**2 * source
+    print("* estimate: frozen switches, commutation noise left out")
+    print_figures({
+        "nf_dsb_db":             10 * math.log10(factor * math.pi**2 / 8),
+        "nf_frozen_db":          10 * math.log10(factor),
+        "output_noise_nv":       math.sqrt(output) * 1e9,
+        "dsb_reference_nv":      math.sqrt(reference) * 1e9,
+        "frozen_gain_db":        20 * math.log10(gain),
+        "conversion_estimate_db": 20 * math.log10(gain * 2 / math.pi),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"nf_post: {error}")

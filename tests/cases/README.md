@@ -21,6 +21,7 @@ The records and their contents are listed in the following table.
 | power.txt | supply current of 4 mA mean, load current of the wrong sign |
 | startup.txt | exponential settling of three nodes |
 | loop.txt | AC return ratios with one and two poles, flat and crossing twice |
+| every_vector.txt | noise record written with wrdata all, scale repeated as a vector |
 | empty.txt | empty file |
 | header_only.txt | header line and no rows |
 | truncated.txt | last row cut inside its second column |
@@ -31,3 +32,4 @@ The records and their contents are listed in the following table.
 | non_increasing.txt | a time point repeated |
 | no_header.txt | rows with no header line |
 | two_scales.txt | written without wr_singlescale |
+| scale_differs.txt | scale repeated as the first vector with other values |
