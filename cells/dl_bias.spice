@@ -1,41 +1,55 @@
 * ----------------------------------------------------------------------------
-* dl_bias.spice  wide-swing TCT mirror and gate bias replicas
+* dl_bias.spice  wide-swing TCT mirror and gate bias generators
 * ----------------------------------------------------------------------------
 
 .subckt dl_bias iref vtail vgrf vglo vgif vdd vss
 
 * Wide-swing reference
-* Unit of the sub-tail under a 3 um finger of the RF pair, so its Vds equals the sub-tail's
-XMR   nx    iref  vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.3  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMC1  iref  vgrf  nx   vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
+* Sub-tail unit under a pair finger and a switch finger at their core densities, so XMR sits at the sub-tail's Vds
+XMR   nx    iref  vss  vss sky130_fd_pr__nfet_01v8 w=10   l=0.3  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMC1  nc    vgrf  nx   vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58
+XMW   iref  vglo  nc   vss sky130_fd_pr__nfet_01v8 w=6.4  l=0.15 nf=1 ad=1.856  as=1.856  pd=13.38  ps=13.38
+
+* Start-up clamp
+* It carries iref while vgrf is still low, so the pin stays near 1 V instead of being driven above vdd.
+* Its leakage at the operating point still flows in XMR and leaves the ratio alone.
+XMS   iref  iref  nx   vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Sub-tail gate filter
-XRt   iref  vtail vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+* 5.3 kohm on about 1.5 pF, an 8 ns time constant like the other bias networks
+XRt   iref  vtail vss sky130_fd_pr__res_high_po w=0.69 l=11.1
 XCt   vtail vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * PMOS copies of iref
-* The copy has no cascode, so the loop has no zero-current state.
-XMN1  pgate iref  vss  vss sky130_fd_pr__nfet_01v8 w=10 l=0.3  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMP0  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
-XMP1  vgrf  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
-XMP2  vglo  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
-XMP3  vgif  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9
+* Half a unit, 50 uA into every copy, uncascoded so the mirror has no zero-current state
+XMN1  pgate iref  vss  vss sky130_fd_pr__nfet_01v8 w=5    l=0.3  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+* L = 1 holds a copy within 8% of the diode down to the 0.15 V of Vsd that XMP2 has at ss_cold
+XMP0  pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6   as=14.5   pd=82.32  ps=102.9
+XMP1  vgrf  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6   as=14.5   pd=82.32  ps=102.9
+XMP2  vglo  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6   as=14.5   pd=82.32  ps=102.9
+XMP3  vgif  pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=80   l=1    nf=8 ad=11.6   as=14.5   pd=82.32  ps=102.9
 
 * RF pair gate bias
-* Pair finger on 2.8 kohm, so the sub-tail Vds is 100 uA times Rg at every corner
-XMC2  vgrf  vgrf  ng   vss sky130_fd_pr__nfet_01v8 w=3  l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XRg   ng    vss   vss sky130_fd_pr__res_high_po w=1.41 l=10.95
+* Vgs multiplier, vgrf = 1.43 Vgs, instead of a pair replica on a resistor. With a fixed current,
+* res_high_po would move the sub-tail Vds by a third over the corners, and this holds it at 0.24 to 0.28 V.
+* 2/0.3 at about 18 uA/um, where Vgs follows the pair's Vgs over the corners
+XMG   vgrf  ngg   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XRga  vgrf  ngg   vss sky130_fd_pr__res_high_po w=0.69 l=45.58
+XRgb  ngg   vss   vss sky130_fd_pr__res_high_po w=0.69 l=106.15
 XCgrf vgrf  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * Quad gate bias
-* Switch finger at the crossing density on 11 kohm, so the quad sources sit near 0.55 V
-XMQ   vglo  vglo  nq   vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XRq   nq    vss   vss sky130_fd_pr__res_high_po w=0.69 l=22.24
+* Vgs multiplier, vglo = 1.66 Vgs. It holds the quad sources at 0.51 to 0.59 V and keeps vglo
+* at 1.47 V or less, which leaves XMP2 its 0.15 V at ss_cold.
+* Same finger and density as XMG
+XMQ   vglo  nqg   vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XRqa  vglo  nqg   vss sky130_fd_pr__res_high_po w=0.69 l=83.65
+XRqb  nqg   vss   vss sky130_fd_pr__res_high_po w=0.69 l=127.38
 XCglo vglo  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * IF pair gate bias
-* One 5/0.3 finger at 100 uA against the 8-finger IF devices
-XMI   vgif  vgif  vss  vss sky130_fd_pr__nfet_01v8 w=5  l=0.3  nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* One 2.95/0.3 finger at 50 uA sets about 0.8 mA in each 40/0.3 IF device
+XMI   vgif  vgif  vss  vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.3  nf=1 ad=0.8555 as=0.8555 pd=6.48   ps=6.48
 XCgif vgif  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends dl_bias

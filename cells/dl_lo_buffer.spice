@@ -5,27 +5,37 @@
 .subckt dl_lo_buffer lop lon xop xon fbp fbn lbp lbn vglo vdd vss
 
 * Input coupling
-* 0.5 pF with the 20 kohm feedback resistor gives a 10 ns bias time constant
-XCip  inp  lop  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XCin  inn  lon  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* 1.2 pF against about 0.3 pF of inverter gate keeps 0.34 V peak or more of the LO
+XCip  inp  lop  sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
+XCin  inn  lon  sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * Inverters
-* PMOS 4.5 times the NMOS puts the trip point near vdd/2 on this kit
-XMPp  xop  inp  vdd  vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32
-XMNp  xop  inp  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87  as=1.74 pd=6.58  ps=13.16
-XMPn  xon  inn  vdd  vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=6 ad=3.915 as=5.22 pd=28.74 ps=38.32
-XMNn  xon  inn  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87  as=1.74 pd=6.58  ps=13.16
+* Edges sharp at 2.9 GHz at the slow corners within 1.6 mA mean at tt, PMOS 4.5 times NMOS
+XMPp  xop  inp  vdd  vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54
+XMNp  xop  inp  vss  vss sky130_fd_pr__nfet_01v8 w=33  l=0.15 nf=6  ad=4.785 as=6.38  pd=34.74  ps=46.32
+XMPn  xon  inn  vdd  vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54
+XMNn  xon  inn  vss  vss sky130_fd_pr__nfet_01v8 w=33  l=0.15 nf=6  ad=4.785 as=6.38  pd=34.74  ps=46.32
 
 * Feedback resistors
 * The far ends leave as fbp and fbn, and the top cell ties them to xop and xon.
-XRfp  fbp  inp  vss sky130_fd_pr__res_high_po w=0.69 l=41.35
-XRfn  fbn  inn  vss sky130_fd_pr__res_high_po w=0.69 l=41.35
+* 6 kohm on the 1.5 pF input node, under 5 ns of bias settling inside the loop
+XRfp  fbp  inp  vss sky130_fd_pr__res_high_po w=0.69 l=12.59
+XRfn  fbn  inn  vss sky130_fd_pr__res_high_po w=0.69 l=12.59
 
 * Output coupling to the quad gates
-* 41 fF against about 65 fF of quad gate leaves 0.35 V peak of a rail-to-rail edge
-XCop  xop  lbp  sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-XCon  xon  lbn  sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-XRgp  lbp  vglo vss sky130_fd_pr__res_high_po w=0.69 l=83.8
-XRgn  lbn  vglo vss sky130_fd_pr__res_high_po w=0.69 l=83.8
+* 60 fF into the 35 fF shunt and about 77 fF of quad gate and wire gives 0.3 to 0.4 V peak
+XCop  xop  lbp  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+XCon  xon  lbn  sky130_fd_pr__cap_mim_m3_1 w=5.35 l=5.35
+
+* Quad gate shunt
+* The shunt is MIM so that the divider follows the coupling capacitor's corner, which
+* narrows the swing spread between the low and high capacitor corners.
+XCsp  lbp  vss  sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+XCsn  lbn  vss  sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
+
+* Quad gate bias
+* 35 kohm on about 0.17 pF, a bias time constant of 8 ns or less
+XRgp  lbp  vglo vss sky130_fd_pr__res_high_po w=0.69 l=74.16
+XRgn  lbn  vglo vss sky130_fd_pr__res_high_po w=0.69 l=74.16
 
 .ends dl_lo_buffer
