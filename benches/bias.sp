@@ -13,6 +13,8 @@ op
 let id_tail  = @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[id]
 let id_if_p  = @m.xdut.xcore.xm7.msky130_fd_pr__nfet_01v8[id]
 let id_if_n  = @m.xdut.xcore.xm8.msky130_fd_pr__nfet_01v8[id]
+let id_pair  = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm_pair  = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
 let m_tail   = @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let m_pair_p = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m_pair_n = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -43,6 +45,8 @@ let vtail_v          = v(xdut.vtail)
 let vgrf_v           = v(xdut.vgrf)
 let vglo_v           = v(xdut.vglo)
 let vgif_v           = v(xdut.vgif)
+let pair_gm_ms       = 1e3 * gm_pair
+let pair_vov_v       = 2 * id_pair / gm_pair
 
 echo "tail_ratio       = $&tail_ratio"
 echo "iref_pin_v       = $&iref_pin_v"
@@ -59,6 +63,8 @@ echo "vtail_v          = $&vtail_v"
 echo "vgrf_v           = $&vgrf_v"
 echo "vglo_v           = $&vglo_v"
 echo "vgif_v           = $&vgif_v"
+echo "pair_gm_ms       = $&pair_gm_ms"
+echo "pair_vov_v       = $&pair_vov_v"
 .endc
 
 .end

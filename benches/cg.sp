@@ -10,7 +10,7 @@ cg bench
 .include fixture.spice
 
 * Stack probes
-.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn)
+.save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
 .save v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 .save @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -27,7 +27,7 @@ alterparam f_rf=1.0g
 alterparam f_lo=0.9g
 reset
 tran 1p 60n 0 2p
-wrdata cg_1g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn)
+wrdata cg_1g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
 + v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -41,7 +41,7 @@ alterparam f_rf=2.4g
 alterparam f_lo=2.3g
 reset
 tran 1p 60n 0 2p
-wrdata cg_2g4.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn)
+wrdata cg_2g4.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
 + v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -55,7 +55,7 @@ alterparam f_rf=3.0g
 alterparam f_lo=2.9g
 reset
 tran 1p 60n 0 2p
-wrdata cg_3g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn)
+wrdata cg_3g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
 + v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]

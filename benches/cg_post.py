@@ -51,6 +51,13 @@ def margin(record, group):
     return worst
 
 
+def extreme(record, nodes, pick):
+    """Least or greatest value over the window among some nodes."""
+    values = [clip(record.scale, record.vector(node), START, WINDOW)[1]
+              for node in nodes]
+    return float(pick([pick(value) for value in values]))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = {}
@@ -60,6 +67,13 @@ def main():
         record = read_record(folder / f"cg_{band}.data")
         figures[f"cg_{band}_db"] = conversion_gain_db(
             record, "rfp", "rfn", "ifp", "ifn", f_rf, F_IF, START, WINDOW)
+        figures[f"quad_gain_{band}_db"] = conversion_gain_db(
+            record, "rfp", "rfn", "xdut.qp", "xdut.qn", f_rf, F_IF, START,
+            WINDOW)
+        figures[f"quad_source_min_{band}_v"] = extreme(
+            record, ["xdut.xcore.sp", "xdut.xcore.sn"], np.min)
+        figures[f"quad_gate_peak_{band}_v"] = extreme(
+            record, ["xdut.lbp", "xdut.lbn"], np.max)
         for group in STACK:
             value = margin(record, group)
             figures[f"{group}_margin_{band}_v"] = value

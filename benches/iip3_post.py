@@ -20,12 +20,15 @@ def main():
     record = read_record(Path(os.environ["SIGNOFF_DIR"]) / "iip3.data")
     result = iip3_dbm(record, "ifp", "ifn", 2.40e9, 2.42e9, 2.30e9,
                       TONE_DBM, START, WINDOW)
+    quad = iip3_dbm(record, "xdut.qp", "xdut.qn", 2.40e9, 2.42e9, 2.30e9,
+                    TONE_DBM, START, WINDOW)
     print_figures({
-        "iip3_dbm":       result.iip3_dbm,
-        "if_100m_v":      result.if_1,
-        "if_120m_v":      result.if_2,
-        "im3_80m_v":      result.im3_1,
-        "im3_140m_v":     result.im3_2,
+        "iip3_dbm":      result.iip3_dbm,
+        "if_100m_v":     result.if_1,
+        "if_120m_v":     result.if_2,
+        "im3_80m_v":     result.im3_1,
+        "im3_140m_v":    result.im3_2,
+        "iip3_quad_dbm": quad.iip3_dbm,
     })
 
 

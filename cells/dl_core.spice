@@ -21,7 +21,7 @@ XM5  qp   lbn   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5
 XM6  qn   lbp   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
 
 * IF common-source pair
-* 0.8 mA each from the 5/0.3 replica in dl_bias, L = 0.3 keeps ro well above the load
+* About 0.8 mA each from the replica finger in dl_bias, L = 0.3 keeps ro well above the load
 XM7  ifp  igp   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
 XM8  ifn  ign   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
 

@@ -1,0 +1,124 @@
+======================
+dome-ladder failures
+======================
+
+1. Design failures
+==================
+
+Each failure met while building the mixer is listed with its cause and fix.
+Figures are from the runs named, on the schematic netlists.
+
+1.1 Bias levels on poly resistors moved with the resistor corner
+-----------------------------------------------------------------
+
+The first cut made vgrf and vglo as replicas (an RF-pair finger and a switch
+finger) stacked on res_high_po carrying a fixed copy of iref. With the LO
+stopped, the quad sources sat at 0.437 V at ss_cold, and the sub-tail and
+pair margins fell to 0.041 and 0.045 V at ss_hot_lowrc (bias bench). A fixed
+current in a poly resistor moves by a factor of 0.82 to 1.17 over the
+corners, and no single nominal level served both ends. Both levels are now
+Vgs multipliers of a 2/0.3 device, set by a resistor ratio, which track the
+thresholds instead.
+
+1.2 PMOS copy starved at ss_cold
+--------------------------------
+
+The PMOS copies of iref were 0.25 um long, and the copy that feeds vglo has
+only about 0.15 V of Vsd at 1.62 V. pfet_01v8 at 0.15 um loses half its
+current from 1.0 to 0.25 V of Vsd, and at 0.25 um it is very weak, so the
+copy fell well short of its diode. The copies are now 80/1, which hold
+within about 8% of the diode down to 0.15 V of Vsd.
+
+1.3 iref pin driven above the supply at start-up
+------------------------------------------------
+
+During the supply ramp, before vgrf rose, the reference branch had no path
+for iref, and the bench's current source drove the pin to 3.2 to 4.3 V. A
+4/1 NMOS clamp from the iref node to the sub-tail unit's drain now carries
+iref until vgrf is up and holds the pin at 1.06 V or less. Its leakage at
+the operating point (0.3% of iref or less) flows in the unit and leaves the
+ratio alone.
+
+1.4 Sub-tail gate filter settled last
+-------------------------------------
+
+A 20 kohm filter on vtail recovered in 32 to 40 ns and set the start-up
+time. It is now 5.3 kohm, an 8 ns time constant like the other bias
+networks. Start-up settles in 185 to 253 ns (startup bench).
+
+1.5 LO swing too small at 2.9 GHz at ss_cold
+--------------------------------------------
+
+The first-cut inverters (27 and 6 um) gave 0.273 V peak at the quad gates at
+2.9 GHz at ss_cold, below the 0.3 V budget. The inverters are now 150 and
+33 um, with 1.2 pF of input coupling so that their larger gates keep 0.35 V
+or more of the LO, and a 6 kohm feedback resistor so that the input bias
+settles within 10 ns.
+
+1.6 LO swing spread over the capacitor corners
+----------------------------------------------
+
+With the coupling capacitor alone against the quad gates, the swing fell
+below 0.3 V at ss_hot_lowrc and the gate peak reached 1.837 V at ss_cold. A
+35 fF MIM shunt from each quad gate to vss makes the divider follow the
+coupling capacitor's corner, and the swing now spans 0.307 to 0.393 V over
+the corners and LO frequencies.
+
+2. Bench failures
+=================
+
+2.1 Every cg band ran at 3.0 GHz
+--------------------------------
+
+A ``foreach`` over the band names with ``if $band eq 1g0`` in the control
+language took every branch, so all three transients ran at 3.0 GHz and the
+1.0 and 2.4 GHz gains read 175 to 180 dB. The deck now has one explicit
+block a band, and the post script reads each band's own tone.
+
+2.2 Saved vectors lost at reset
+-------------------------------
+
+``save`` commands inside the control section were dropped by ``reset``, so
+the second and third transients wrote every node (74 MB a record). The
+probes are now ``.save`` lines in the netlist, which survive the reset.
+
+2.3 Frozen-switch noise taken at the IF
+---------------------------------------
+
+Run at 100 MHz, the frozen-switch .noise let the RF gate-bias resistors in
+through the coupling capacitors, where they read five times the source
+noise. At the RF they are shunted by the source. The nf bench now takes the
+noise that enters ahead of the quad at 2.4 GHz and the noise after it at
+100 MHz.
+
+2.4 wrdata with every vector repeats the scale
+----------------------------------------------
+
+``wrdata FILE all`` writes the scale twice, and the record reader refused
+the file as one written without ``wr_singlescale``. The reader now drops a
+repeated scale column that equals the scale and still refuses one that does
+not (tests/cases/every_vector.txt and scale_differs.txt).
+
+3. Attempts at missed limits
+============================
+
+The stretch rows are unmet. Attempts are recorded here so that the count is
+kept.
+
+3.1 IIP3 stretch, attempt 1
+---------------------------
+
+The RF stage reaches +4.4 dBm at the quad drains and the IF output +0.0 dBm
+(iip3 bench, tt), so the IF stage sets most of the IM3. The IF pair was
+resized at tt with its replica scaled to keep 0.8 mA: 66/0.5 gave +0.75 dBm
+at the same gain, 20/0.15 gave -0.06 dBm, and 24/0.3 gave +1.67 dBm but
+2.5 dB less gain, which the gain at ss_hot_lowrc cannot spare. The IF pair
+was left at 40/0.3. These were scratch runs on the first-cut bias and LO
+buffer.
+
+3.2 Noise figure stretch
+------------------------
+
+No attempt yet. The estimate is 13.9 to 16.9 dB. At tt the RF pair's
+thermal noise referred to the 50 ohm source is the largest share (about 8
+times the source a side at 2.4 GHz), then the IF pair and the IF loads.
