@@ -51,6 +51,12 @@ def margin(record, group):
     return worst
 
 
+def gain_db(record, f_rf, output=("ifp", "ifn")):
+    """Conversion gain from the RF pins to a differential output."""
+    return conversion_gain_db(record, "rfp", "rfn", *output, f_rf, F_IF,
+                              START, WINDOW)
+
+
 def extreme(record, nodes, pick):
     """Least or greatest value over the window among some nodes."""
     values = [clip(record.scale, record.vector(node), START, WINDOW)[1]
@@ -65,11 +71,9 @@ def main():
 
     for band, f_rf in BANDS.items():
         record = read_record(folder / f"cg_{band}.data")
-        figures[f"cg_{band}_db"] = conversion_gain_db(
-            record, "rfp", "rfn", "ifp", "ifn", f_rf, F_IF, START, WINDOW)
-        figures[f"quad_gain_{band}_db"] = conversion_gain_db(
-            record, "rfp", "rfn", "xdut.qp", "xdut.qn", f_rf, F_IF, START,
-            WINDOW)
+        figures[f"cg_{band}_db"] = gain_db(record, f_rf)
+        figures[f"quad_gain_{band}_db"] = gain_db(record, f_rf,
+                                                  ("xdut.qp", "xdut.qn"))
         figures[f"quad_source_min_{band}_v"] = extreme(
             record, ["xdut.xcore.sp", "xdut.xcore.sn"], np.min)
         figures[f"quad_gate_peak_{band}_v"] = extreme(

@@ -10,7 +10,7 @@ XRLp  vdd qp  vss sky130_fd_pr__res_high_po w=2.85 l=3.48
 XRLn  vdd qn  vss sky130_fd_pr__res_high_po w=2.85 l=3.48
 
 * Quad drain filter
-* With the loads, a pole near 500 MHz that passes the IF and cuts f_LO leakage
+* With the loads, a differential pole near 370 MHz that passes the IF and cuts f_LO leakage
 XCq   qp  qn  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * IF coupling

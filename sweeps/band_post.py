@@ -7,13 +7,13 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, conversion_gain_db, print_figures, read_record
+from cg_post import gain_db
+from measure import MeasureError, print_figures, read_record
 
-START  = 50e-9
-WINDOW = 10e-9
-F_IF   = 100e6
 POINTS = 10
 
 
@@ -22,10 +22,9 @@ def main():
     figures = {}
     for index in range(POINTS):
         f_rf = (index + 1) * 0.5e9
-        record = read_record(folder / f"band_{index}.data")
         name = f"cg_{f_rf / 1e9:.1f}".replace(".", "g")
-        figures[f"{name}_db"] = conversion_gain_db(
-            record, "rfp", "rfn", "ifp", "ifn", f_rf, F_IF, START, WINDOW)
+        record = read_record(folder / f"band_{index}.data")
+        figures[f"{name}_db"] = gain_db(record, f_rf)
     print_figures(figures)
 
 
