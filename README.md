@@ -47,8 +47,8 @@ The pins of the top cell are listed in the following table.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/dome_ladder.toml`
-of 2026-12-23, on the schematic netlists of every cell (no cell is drawn
-yet). Each names the bench and the corner of its worst value. The limits are
+that `.ci/run` made on 2026-12-23, on the schematic netlists of every cell
+(no cell is drawn yet). Each names the bench and the corner of its worst value. The limits are
 the specification's. Conversion gain and flatness bind on extracted
 transistors, so these schematic figures do not yet sign them off.
 
@@ -105,22 +105,21 @@ sweeps/results.
 
 ## 5. Run times
 
-The per-run times of the whole `signoff run` above, from
-`python3 doc/run_times.py`, are listed in the following table. The run took
-49 s of wall time on 8 cores.
+The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
+2026-12-23, from `python3 doc/run_times.py`, are listed in the following
+table. The spec check took 42 s of wall time on 8 cores, the planted fault
+14 s, and the whole of `.ci/run` 63 s.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 17 | 82 |
-| iip3 | 1 | 10 | 10 |
-| lo_ft | 50 | 8 | 281 |
-| lo_loop | 5 | 1 | 4 |
-| nf | 5 | 1 | 5 |
-| power | 1 | 7 | 7 |
-| startup | 5 | 1 | 5 |
-| all | | | 393 |
-
-The planted fault reruns cg at tt in a copy, which added 59 s.
+| cg | 5 | 16 | 77 |
+| iip3 | 1 | 8 | 8 |
+| lo_ft | 50 | 5 | 224 |
+| lo_loop | 5 | 1 | 3 |
+| nf | 5 | 1 | 3 |
+| power | 1 | 4 | 4 |
+| startup | 5 | 1 | 3 |
+| all | | | 322 |
 
 ## 6. Contents
 
