@@ -1,15 +1,17 @@
 * ----------------------------------------------------------------------------
 * fixture.spice  sources and IF load around the top cell
 * ----------------------------------------------------------------------------
-* The deck sets a_rf, f_rf, a_rf2, f_rf2, a_lo, f_lo, ramp and t_ramp.
+* The deck sets a_rf, f_rf, a_rf2, f_rf2, a_lo, f_lo, ramp and t_ramp, and
+* iref_dc may be swept with signoff sim --at.
 * Amplitudes are the open-circuit peak of each 50 ohm source.
 
 .include ../cells/dome_ladder.spice
 
 * Supply and reference current
 * ramp = 1 starts both from zero, ramp = 0 holds them steady.
+.param iref_dc=100u
 Vdd   vdd  0    PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
-Iref  vdd  iref PWL(0 {100u*(1-ramp)} {t_ramp} 100u)
+Iref  vdd  iref PWL(0 {iref_dc*(1-ramp)} {t_ramp} {iref_dc})
 
 * RF, two antiphase 50 ohm sources with a second tone each
 Vrfp  rfsp  0     DC 0 AC 0.5     SIN(0 {a_rf}  {f_rf}  0 0 0)
