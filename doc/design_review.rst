@@ -120,8 +120,8 @@ following table.
      - 60 ns runs with 50 ns of settling, and the planted fault aimed at
        cg at tt.
      - Per-run times of the whole signoff run, in the README.
-     - 322 core-seconds and 42 s of wall time on 8 cores for the spec
-       check, 14 s for the fault, 63 s for the whole of ``.ci/run``.
+     - 325 core-seconds and 42 s of wall time on 8 cores for the spec
+       check, 16 s for the fault, 66 s for the whole of ``.ci/run``.
    * - R9
      - The noise sum left out the IF stage, and averaging frozen-switch
        .noise results reads about 0.9 dB low against the DSB reference.

@@ -108,18 +108,18 @@ sweeps/results.
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
 2026-12-23, from `python3 doc/run_times.py`, are listed in the following
 table. The spec check took 42 s of wall time on 8 cores, the planted fault
-14 s, and the whole of `.ci/run` 63 s.
+16 s, and the whole of `.ci/run` 66 s.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 16 | 77 |
+| cg | 5 | 17 | 75 |
 | iip3 | 1 | 8 | 8 |
-| lo_ft | 50 | 5 | 224 |
+| lo_ft | 50 | 7 | 228 |
 | lo_loop | 5 | 1 | 3 |
 | nf | 5 | 1 | 3 |
 | power | 1 | 4 | 4 |
 | startup | 5 | 1 | 3 |
-| all | | | 322 |
+| all | | | 325 |
 
 ## 6. Contents
 
