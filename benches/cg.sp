@@ -11,7 +11,7 @@ cg bench
 
 * Stack probes
 .save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
-.save v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
+.save v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.isp) v(xdut.isn)
 .save @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
@@ -28,7 +28,7 @@ alterparam f_lo=0.9g
 reset
 tran 1p 60n 0 2p
 wrdata cg_1g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
-+ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
++ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.isp) v(xdut.isn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
@@ -42,7 +42,7 @@ alterparam f_lo=2.3g
 reset
 tran 1p 60n 0 2p
 wrdata cg_2g4.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
-+ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
++ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.isp) v(xdut.isn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]
@@ -56,7 +56,7 @@ alterparam f_lo=2.9g
 reset
 tran 1p 60n 0 2p
 wrdata cg_3g0.data v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.lbp) v(xdut.lbn)
-+ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
++ v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.isp) v(xdut.isn)
 + @m.xdut.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[vdsat]

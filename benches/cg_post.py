@@ -33,8 +33,8 @@ STACK = {
                 ("xdut.qn", "xdut.xcore.sp", "xm4"),
                 ("xdut.qp", "xdut.xcore.sn", "xm5"),
                 ("xdut.qn", "xdut.xcore.sn", "xm6")],
-    "if":      [("ifp", None, "xm7"),
-                ("ifn", None, "xm8")],
+    "if":      [("ifp", "xdut.isp", "xm7"),
+                ("ifn", "xdut.isn", "xm8")],
 }
 
 

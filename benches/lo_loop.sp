@@ -15,8 +15,8 @@ lo_loop bench
 Xbias  iref_loop vtail vgrf vglo vgif vdd 0                           dl_bias
 Xrf    rfp_loop rfn_loop gp gn vgrf 0                                 dl_rf_input
 Xlo    lop_loop lon_loop xop xon fbp fbn lbp lbn vglo vdd 0           dl_lo_buffer
-Xcore  gp gn vtail lbp lbn qp qn igp ign ifp_loop ifn_loop 0          dl_core
-Xloads qp qn igp ign vgif ifp_loop ifn_loop vdd 0                     dl_loads
+Xcore  gp gn vtail lbp lbn qp qn igp ign ifp_loop ifn_loop isp isn 0  dl_core
+Xloads qp qn igp ign vgif ifp_loop ifn_loop isp isn vdd 0             dl_loads
 
 Cwire_gp   gp       0 10f
 Cwire_gn   gn       0 10f
@@ -30,6 +30,8 @@ Cwire_igp  igp      0 5f
 Cwire_ign  ign      0 5f
 Cwire_ifp  ifp_loop 0 10f
 Cwire_ifn  ifn_loop 0 10f
+Cwire_isp  isp      0 5f
+Cwire_isn  isn      0 5f
 Cwire_bias vtail    0 10f
 Cwire_grf  vgrf     0 10f
 Cwire_glo  vglo     0 10f

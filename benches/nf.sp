@@ -15,8 +15,8 @@ nf bench
 * Frozen copy
 Xnbias  nref nvtail nvgrf nvglo nvgif vdd 0                      dl_bias
 Xnrf    nrfp nrfn ngp ngn nvgrf 0                                dl_rf_input
-Xncore  ngp ngn nvtail nlbp nlbn nqp nqn nigp nign nifp nifn 0   dl_core
-Xnloads nqp nqn nigp nign nvgif nifp nifn vdd 0                  dl_loads
+Xncore  ngp ngn nvtail nlbp nlbn nqp nqn nigp nign nifp nifn nisp nisn 0  dl_core
+Xnloads nqp nqn nigp nign nvgif nifp nifn nisp nisn vdd 0             dl_loads
 Inref   vdd nref 100u
 
 * Frozen LO state

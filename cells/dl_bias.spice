@@ -49,7 +49,9 @@ XCglo vglo  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * IF pair gate bias
 * One 2.95/0.3 finger at 50 uA sets about 0.8 mA in each 40/0.3 IF device
-XMI   vgif  vgif  vss  vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.3  nf=1 ad=0.8555 as=0.8555 pd=6.48   ps=6.48
+XMI   vgif  vgif  nis  vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.3  nf=1 ad=0.8555 as=0.8555 pd=6.48   ps=6.48
+* Replica of the IF degeneration at the same current density
+XRis  nis   vss   vss sky130_fd_pr__res_high_po w=2.85 l=6.47
 XCgif vgif  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends dl_bias

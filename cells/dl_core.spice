@@ -2,7 +2,7 @@
 * dl_core.spice  TCT sub-tail, RF pair, switching quad, IF pair
 * ----------------------------------------------------------------------------
 
-.subckt dl_core gp gn vtail lbp lbn qp qn igp ign ifp ifn vss
+.subckt dl_core gp gn vtail lbp lbn qp qn igp ign ifp ifn isp isn vss
 
 * TCT sub-tail
 * 20 fingers of the 10/0.3 unit that dl_bias mirrors from iref, so I_T = 20 iref
@@ -22,8 +22,8 @@ XM6  qn   lbp   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5
 
 * IF common-source pair
 * About 0.8 mA each from the replica finger in dl_bias, L = 0.3 keeps ro well above the load
-XM7  ifp  igp   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
-XM8  ifn  ign   vss  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+XM7  ifp  igp   isp  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
+XM8  ifn  ign   isn  vss sky130_fd_pr__nfet_01v8 w=40  l=0.3  nf=8  ad=5.8  as=7.25 pd=42.32 ps=52.9
 
 * Wire loads, estimated
 * These leave when the core is drawn and extracted.

@@ -2,7 +2,7 @@
 * dl_loads.spice  quad loads, IF coupling and IF loads
 * ----------------------------------------------------------------------------
 
-.subckt dl_loads qp qn igp ign vgif ifp ifn vdd vss
+.subckt dl_loads qp qn igp ign vgif ifp ifn isp isn vdd vss
 
 * Quad loads
 * 540 ohm drops 0.6 V at I_T/2 with high resistors at ss_cold
@@ -24,5 +24,12 @@ XRbn  ign vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 * 900 ohm keeps the IF drains above 0.75 V at 0.8 mA with high resistors
 XRIp  vdd ifp vss sky130_fd_pr__res_high_po w=2.85 l=6.64
 XRIn  vdd ifn vss sky130_fd_pr__res_high_po w=2.85 l=6.64
+
+* IF degeneration
+* Two 129 ohm legs a side
+XRsp1 isp vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+XRsp2 isp vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+XRsn1 isn vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+XRsn2 isn vss vss sky130_fd_pr__res_high_po w=5.73 l=1
 
 .ends dl_loads

@@ -9,8 +9,8 @@
 Xbias  iref vtail vgrf vglo vgif vdd vss                    dl_bias
 Xrf    rfp rfn gp gn vgrf vss                               dl_rf_input
 Xlo    lop lon xop xon xop xon lbp lbn vglo vdd vss         dl_lo_buffer
-Xcore  gp gn vtail lbp lbn qp qn igp ign ifp ifn vss        dl_core
-Xloads qp qn igp ign vgif ifp ifn vdd vss                   dl_loads
+Xcore  gp gn vtail lbp lbn qp qn igp ign ifp ifn isp isn vss  dl_core
+Xloads qp qn igp ign vgif ifp ifn isp isn vdd vss             dl_loads
 
 * Wire loads, estimated
 Cwire_gp   gp   vss 10f
@@ -25,6 +25,8 @@ Cwire_igp  igp  vss 5f
 Cwire_ign  ign  vss 5f
 Cwire_ifp  ifp  vss 10f
 Cwire_ifn  ifn  vss 10f
+Cwire_isp  isp  vss 5f
+Cwire_isn  isn  vss 5f
 Cwire_bias vtail vss 10f
 Cwire_grf  vgrf vss 10f
 Cwire_glo  vglo vss 10f
