@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# cg_post.py  conversion gain, flatness and stack margins
+# cg_post.py  conversion gain, flatness, stack voltages and margins
 # ----------------------------------------------------------------------------
+# With --margins the records also hold each device's Vdsat (a schematic run
+# of sweeps/margins.sp), and Vds less Vdsat is printed. With --vdsat-run DIR
+# the Vdsat comes from such a run at the same corner, and this run's Vds is
+# held against it point by point in time, which serves the extracted core.
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -19,36 +24,38 @@ WINDOW = 10e-9
 F_IF   = 100e6
 BANDS  = {"1g0": 1.0e9, "2g4": 2.4e9, "3g0": 3.0e9}
 
+# Drain, gate and source nets of every device, by stack group
+CORE = {
+    "subtail": {"xmt": ("xdut.xcore.tail", "xdut.vtail", "0")},
+    "pair":    {"xm1": ("xdut.xcore.sp", "xdut.gp", "xdut.xcore.tail"),
+                "xm2": ("xdut.xcore.sn", "xdut.gn", "xdut.xcore.tail")},
+    "switch":  {"xm3": ("xdut.qp", "xdut.lbp", "xdut.xcore.sp"),
+                "xm4": ("xdut.qn", "xdut.lbn", "xdut.xcore.sp"),
+                "xm5": ("xdut.qp", "xdut.lbn", "xdut.xcore.sn"),
+                "xm6": ("xdut.qn", "xdut.lbp", "xdut.xcore.sn")},
+    "if":      {"xm7": ("ifp", "xdut.igp", "xdut.isp"),
+                "xm8": ("ifn", "xdut.ign", "xdut.isn")},
+}
+LO_BUFFER = {
+    "xmpp": ("xdut.xop", "xdut.xlo.inp", "vdd"),
+    "xmnp": ("xdut.xop", "xdut.xlo.inp", "0"),
+    "xmpn": ("xdut.xon", "xdut.xlo.inn", "vdd"),
+    "xmnn": ("xdut.xon", "xdut.xlo.inn", "0"),
+}
+
 
 def vdsat(device):
     return f"@m.xdut.xcore.{device}.msky130_fd_pr__nfet_01v8[vdsat]"
 
 
-# Vds less Vdsat: drain, source, device
-STACK = {
-    "subtail": [("xdut.xcore.tail", None, "xmt")],
-    "pair":    [("xdut.xcore.sp", "xdut.xcore.tail", "xm1"),
-                ("xdut.xcore.sn", "xdut.xcore.tail", "xm2")],
-    "switch":  [("xdut.qp", "xdut.xcore.sp", "xm3"),
-                ("xdut.qn", "xdut.xcore.sp", "xm4"),
-                ("xdut.qp", "xdut.xcore.sn", "xm5"),
-                ("xdut.qn", "xdut.xcore.sn", "xm6")],
-    "if":      [("ifp", "xdut.isp", "xm7"),
-                ("ifn", "xdut.isn", "xm8")],
-}
+def net(record, name):
+    if name == "0":
+        return np.zeros_like(record.scale)
+    return record.vector(name)
 
 
-def margin(record, group):
-    """Least Vds - Vdsat over the window among the devices of a group."""
-    worst = np.inf
-    for drain, source, device in STACK[group]:
-        vds = record.vector(drain)
-        if source is not None:
-            vds = vds - record.vector(source)
-        _, value = clip(record.scale, vds - record.vector(vdsat(device)),
-                        START, WINDOW)
-        worst = min(worst, float(np.min(value)))
-    return worst
+def window(record, value):
+    return clip(record.scale, value, START, WINDOW)
 
 
 def gain_db(record, f_rf, output=("ifp", "ifn")):
@@ -57,36 +64,69 @@ def gain_db(record, f_rf, output=("ifp", "ifn")):
                               START, WINDOW)
 
 
-def extreme(record, nodes, pick):
-    """Least or greatest value over the window among some nodes."""
-    values = [clip(record.scale, record.vector(node), START, WINDOW)[1]
-              for node in nodes]
-    return float(pick([pick(value) for value in values]))
+def vds_min(record, group):
+    """Least Vds over the window among the devices of a group."""
+    return min(float(np.min(window(record, net(record, drain)
+                                    - net(record, source))[1]))
+               for drain, _, source in CORE[group].values())
+
+
+def margin(record, saturation, group):
+    """Least Vds - Vdsat over the window among the devices of a group,
+    with Vdsat from the record `saturation` at the same times."""
+    worst = np.inf
+    for device, (drain, _, source) in CORE[group].items():
+        time, vds = window(record, net(record, drain) - net(record, source))
+        level = np.interp(time, saturation.scale,
+                          saturation.vector(vdsat(device)))
+        worst = min(worst, float(np.min(vds - level)))
+    return worst
+
+
+def terminal_max(record, devices):
+    """Largest |Vgs|, |Vgd| or |Vds| over the window among some devices."""
+    worst = 0.0
+    for drain, gate, source in devices:
+        d, g, s = (net(record, name) for name in (drain, gate, source))
+        for value in (g - s, g - d, d - s):
+            worst = max(worst, float(np.max(np.abs(window(record, value)[1]))))
+    return worst
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--margins", action="store_true")
+    source.add_argument("--vdsat-run", type=Path)
+    arguments = parser.parse_args()
+
     folder = Path(os.environ["SIGNOFF_DIR"])
+    saturation_folder = folder if arguments.margins else arguments.vdsat_run
+    core_devices = [terminals for group in CORE.values()
+                    for terminals in group.values()]
     figures = {}
-    margins = {group: np.inf for group in STACK}
+    worst = {}
 
     for band, f_rf in BANDS.items():
-        record = read_record(folder / f"cg_{band}.data")
+        record = read_record(folder / f"cg_{band}.data").transient()
         figures[f"cg_{band}_db"] = gain_db(record, f_rf)
         figures[f"quad_gain_{band}_db"] = gain_db(record, f_rf,
                                                   ("xdut.qp", "xdut.qn"))
-        figures[f"quad_source_min_{band}_v"] = extreme(
-            record, ["xdut.xcore.sp", "xdut.xcore.sn"], np.min)
-        figures[f"quad_gate_peak_{band}_v"] = extreme(
-            record, ["xdut.lbp", "xdut.lbn"], np.max)
-        for group in STACK:
-            value = margin(record, group)
-            figures[f"{group}_margin_{band}_v"] = value
-            margins[group] = min(margins[group], value)
+        values = {f"{group}_vds_min": vds_min(record, group)
+                  for group in CORE}
+        values["core_vmax"] = -terminal_max(record, core_devices)
+        values["lo_buffer_vmax"] = -terminal_max(record, LO_BUFFER.values())
+        if saturation_folder is not None:
+            saturation = read_record(saturation_folder / f"cg_{band}.data")
+            for group in CORE:
+                values[f"{group}_margin"] = margin(record, saturation, group)
+        for name, value in values.items():
+            worst[name] = min(worst.get(name, np.inf), value)
 
     figures["flat_1g0_db"] = figures["cg_1g0_db"] - figures["cg_2g4_db"]
     figures["flat_3g0_db"] = figures["cg_3g0_db"] - figures["cg_2g4_db"]
-    for group, value in margins.items():
-        figures[f"{group}_margin_min_v"] = value
+    for name, value in worst.items():
+        figures[f"{name}_v"] = -value if name.endswith("vmax") else value
     print_figures(figures)
 
 

@@ -7,9 +7,13 @@ nf bench
 * mixer is built from its leaf cells with the quad gates at vglo +/- lo_peak
 * in place of the LO buffer, which leaves out the switches' noise during
 * commutation. The post script scales the result to the DSB reference.
+* A third run holds all four quad gates at ground. No RF-side noise then
+* reaches the IF, so its output is the noise of the quad loads and the IF
+* stage alone. This splits the noise by nets, since the drawn core's devices
+* are renumbered and cannot be named.
 
 .param a_rf=0 f_rf=2.4g a_rf2=0 f_rf2=2.42g a_lo=0 f_lo=2.3g ramp=0 t_ramp=100n
-.param lo_peak=0.36 lo_state=1
+.param lo_peak=0.36 lo_state=1 lo_on=1
 .include fixture.spice
 
 * Frozen copy
@@ -20,8 +24,8 @@ Xnloads nqp nqn nigp nign nvgif nifp nifn nisp nisn vdd 0             dl_loads
 Inref   vdd nref 100u
 
 * Frozen LO state
-Elbp    nlbp 0 vol='v(nvglo) + lo_state*lo_peak'
-Elbn    nlbn 0 vol='v(nvglo) - lo_state*lo_peak'
+Elbp    nlbp 0 vol='lo_on*(v(nvglo) + lo_state*lo_peak)'
+Elbn    nlbn 0 vol='lo_on*(v(nvglo) - lo_state*lo_peak)'
 
 * RF source and IF load
 * The load is noiseless because it stands for the next stage's input.
@@ -48,6 +52,14 @@ reset
 noise v(nifp,nifn) vnrfp lin 2 100meg 2.4g 1
 setplot noise1
 wrdata nf_low.data all
+destroy all
+
+* Quad off: the quad loads and the IF stage alone
+alterparam lo_on=0
+reset
+noise v(nifp,nifn) vnrfp lin 2 100meg 2.4g 1
+setplot noise1
+wrdata nf_off.data all
 .endc
 
 .end

@@ -8,6 +8,9 @@
 # Noise that enters after the quad is taken at the IF (100 MHz). The DSB
 # reference is the source noise of the two sidebands at the fundamental,
 # 8/pi^2 of its frozen-state share, so both ratios are scaled by pi^2/8.
+# The noise after the quad is the output of the run with the quad held off,
+# where no RF-side noise reaches the IF. The split is by nets, because the
+# drawn core's devices are renumbered.
 
 import math
 import os
@@ -25,7 +28,6 @@ F_IF       = 100e6
 F_RF       = 2.4e9
 STATES     = ("high", "low")
 SOURCE     = ("rnrfp", "rnrfn")
-DOWNSTREAM = ("xnloads.", "xncore.xm7.", "xncore.xm8.")
 COPY       = ("xn",) + SOURCE
 
 # Per-device totals as ngspice names them, subparts (_thermal, .id) left out
@@ -60,32 +62,46 @@ def point(record, frequency):
     return int(index[0])
 
 
-def state(path):
+def copy_noise(path):
+    """Squared output density of the frozen copy, and the source's share."""
     record = read_record(path, ["onoise_spectrum", "inoise_spectrum"])
     shares, total = contributors(record)
-    rf, intermediate = point(record, F_RF), point(record, F_IF)
-
     source = sum(shares[name] for name in SOURCE)
     outside = sum(value for name, value in shares.items()
                   if not name.startswith(COPY))
     if np.any(outside > 1e-3 * total):
         raise MeasureError(f"{path}: noise from outside the frozen copy")
+    return record, total - outside, source
 
-    after = sum(value for name, value in shares.items()
-                if name.startswith(DOWNSTREAM))
-    ahead = total - after - outside
+
+def downstream(path):
+    """Output density with the quad off: quad loads and IF stage."""
+    record, copy, source = copy_noise(path)
+    intermediate = point(record, F_IF)
+    if source[intermediate] > 1e-3 * copy[intermediate]:
+        raise MeasureError(f"{path}: the source still reaches the IF with the quad off")
+    return copy
+
+
+def state(path, after):
+    record, copy, source = copy_noise(path)
+    rf, intermediate = point(record, F_RF), point(record, F_IF)
+    ahead = copy - after
+    if np.any(ahead <= 0):
+        raise MeasureError(f"{path}: the quad-off noise is not below the total")
 
     factor = ahead[rf] / source[rf] + after[intermediate] / source[intermediate]
     output = ahead[rf] * source[intermediate] / source[rf] + after[intermediate]
     gain = 2 * np.abs(record.vector("onoise_spectrum")[intermediate]
                       / record.vector("inoise_spectrum")[intermediate])
-    return factor, output, source[intermediate], gain
+    return factor, output, source[intermediate], gain, after[intermediate]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    results = [state(folder / f"nf_{name}.data") for name in STATES]
-    factor, output, source, gain = (np.mean(values) for values in zip(*results))
+    after = downstream(folder / "nf_off.data")
+    results = [state(folder / f"nf_{name}.data", after) for name in STATES]
+    factor, output, source, gain, after = (np.mean(values) for values in zip(*results))
 
     reference = 8 / math.pi**2 * source
     print("* estimate: frozen switches, commutation noise left out")
@@ -93,6 +109,7 @@ def main():
         "nf_dsb_db":             10 * math.log10(factor * math.pi**2 / 8),
         "nf_frozen_db":          10 * math.log10(factor),
         "output_noise_nv":       math.sqrt(output) * 1e9,
+        "after_quad_nv":         math.sqrt(after) * 1e9,
         "dsb_reference_nv":      math.sqrt(reference) * 1e9,
         "frozen_gain_db":        20 * math.log10(gain),
         "conversion_estimate_db": 20 * math.log10(gain * 2 / math.pi),

@@ -48,10 +48,23 @@ XRqb  nqg   vss   vss sky130_fd_pr__res_high_po w=0.69 l=127.38
 XCglo vglo  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * IF pair gate bias
-* One 2.95/0.3 finger at 50 uA sets about 0.8 mA in each 40/0.3 IF device
-XMI   vgif  vgif  nis  vss sky130_fd_pr__nfet_01v8 w=2.95 l=0.3  nf=1 ad=0.8555 as=0.8555 pd=6.48   ps=6.48
-* Replica of the IF degeneration at the same current density
-XRis  nis   vss   vss sky130_fd_pr__res_high_po w=2.85 l=6.47
-XCgif vgif  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* One finger of the IF pair at 50 uA over 28 times the degeneration (14 units in series),
+* so each IF device carries 28 times 50 uA at every resistor corner
+XMI    vgif  vgif  nis   vss sky130_fd_pr__nfet_01v8 w=5    l=0.3  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+XRis1  nis   nis1  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis2  nis1  nis2  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis3  nis2  nis3  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis4  nis3  nis4  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis5  nis4  nis5  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis6  nis5  nis6  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis7  nis6  nis7  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis8  nis7  nis8  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis9  nis8  nis9  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis10 nis9  nis10 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis11 nis10 nis11 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis12 nis11 nis12 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis13 nis12 nis13 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRis14 nis13 vss   vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XCgif  vgif  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends dl_bias

@@ -21,15 +21,26 @@ XRbp  igp vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 XRbn  ign vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * IF loads
-* 900 ohm keeps the IF drains above 0.75 V at 0.8 mA with high resistors
-XRIp  vdd ifp vss sky130_fd_pr__res_high_po w=2.85 l=6.64
-XRIn  vdd ifn vss sky130_fd_pr__res_high_po w=2.85 l=6.64
+* Five 120 ohm units in series, the unit of the degeneration, so the stage gain is a ratio
+* of like resistors. 600 ohm at 1.5 mA leaves the IF pair 0.1 V over Vdsat at ss_hot with
+* the swing of the two-tone test.
+XRIp1 vdd  lp1 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIp2 lp1  lp2 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIp3 lp2  lp3 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIp4 lp3  lp4 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIp5 lp4  ifp vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIn1 vdd  ln1 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIn2 ln1  ln2 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIn3 ln2  ln3 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIn4 ln3  ln4 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRIn5 ln4  ifn vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 
 * IF degeneration
-* Two 129 ohm legs a side
-XRsp1 isp vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-XRsp2 isp vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-XRsn1 isn vss vss sky130_fd_pr__res_high_po w=5.73 l=1
-XRsn2 isn vss vss sky130_fd_pr__res_high_po w=5.73 l=1
+* Two units in parallel, 60 ohm, for (gm + gmb) Rs of about 1.3 at tt. More would cost
+* gain at ss_hot_lowrc. dl_bias holds the replica, 14 units in series.
+XRsp1 isp  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRsp2 isp  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRsn1 isn  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRsn2 isn  vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 
 .ends dl_loads
