@@ -9,10 +9,13 @@ The plan was reviewed before any design work by reviewers who had no part
 in it and saw only the specification and the plan. They worked concrete
 cases through it by hand (headroom, range, stability and start-up at the
 worst corner, and the CPU time of the longest run) and reported nine faults,
-each with its failing case. The plan was changed as stated below. Every
-result quoted here comes from the whole ``signoff run`` of 2026-12-23 on the
+each with its failing case (R1 to R9). The first cut was then reviewed as at
+a design review (R10 to R14), and so was the work plan for the drawn core
+and the model (R15 to R19). The plan was changed as stated below. Results of
+R1 to R9 come from the whole ``signoff run`` of the first cut on the
 schematic netlists, or from the ``make`` target named in the table, whose
-output is kept in sweeps/results.
+output is kept in sweeps/results. Results of R10 to R19 come from the runs
+named in their rows.
 
 2. Findings
 ===========
@@ -133,3 +136,123 @@ following table.
      - At tt the frozen-state output noise is 22.6 nV/rtHz against a DSB
        reference of 4.01 nV/rtHz, an estimate of 15.0 dB. The stretch row
        is unmet (13.9 to 16.9 dB) and is on the pending list.
+   * - R10
+     - IIP3 fell to -3.06 dBm at ss_cold and -3.15 dBm at ff_cold_highrc
+       (+0.01 dBm at tt), because the undegenerated IF pair's gain (4.25 to
+       7.59 dB over the corners and crossings) and its IM3 follow gm times
+       the load resistor.
+     - high
+     - The IF pair is degenerated in res_high_po: loads of five 120 ohm
+       units (600 ohm) and degeneration of two units in parallel (60 ohm)
+       in dl_loads, so its gain is a ratio of like resistors. dl_core gains
+       the ports isp and isn. The pair runs at about 1.5 mA a side (28
+       fingers of the 5/0.3 replica in dl_bias, whose degeneration is 14
+       units in series), which the power budget leaves. This is the second
+       attempt at iip3_stretch.
+     - ``make linearity`` before (STAGE=first_cut) and after
+       (STAGE=degenerated_if), gain and iip3 at the five corners and five
+       crossings, on the schematic.
+     - IIP3 is +0.06 dBm (ss_cold) to +4.36 dBm (ss_hot_lowrc), +2.37 dBm
+       at tt. The IF stage gain spreads 4.02 to 5.36 dB. The gain at
+       ss_hot_lowrc is 8.43 dB on the schematic, and 7.96 dB on the
+       extracted core (``make margins``).
+   * - R11
+     - The plan's 1.8 V ceiling on the AC-coupled quad gates (1.815 V at
+       ss_cold) is not what harms a device.
+     - medium
+     - The criterion is the largest of abs(Vgs), abs(Vgd) and abs(Vds) of
+       every transistor of dl_core and dl_lo_buffer over the LO period, at
+       or below 1.98 V. The cg post script prints it from nets
+       (core_vmax_v, lo_buffer_vmax_v).
+     - ``make margins``: cg on the extracted core at the five corners and
+       five crossings.
+     - Core devices 1.157 V or less (ff_cold). LO buffer devices 1.978 V
+       or less (ff_cold_highrc), which is the inverters' rail-to-rail swing
+       at 1.98 V of supply. The pending line on the quad gate peak is
+       removed.
+   * - R12
+     - The 0.5 V budget on the quad sources was a proxy for the pair's and
+       the sub-tail's saturation, and the drawn core adds capacitance at
+       those nodes.
+     - medium
+     - The pair's and the sub-tail's Vds less Vdsat are held at 50 mV or
+       more over the LO period (LO at 0.9, 2.3 and 2.9 GHz) on the
+       extracted core. The extracted devices are renumbered, so Vdsat comes
+       from a ``--schematic`` run of sweeps/margins.sp at the same corner,
+       point by point in time, and Vds from the extracted core's nets.
+     - ``make margins`` (sweeps/results/margins_extracted.txt), five
+       corners and five crossings.
+     - Pair margin 0.068 V or more (ss_cold), sub-tail 0.079 V or more
+       (ss_hot_lowrc), switches 0.097 V, IF pair 0.273 V. The pending line
+       on the quad sources is removed.
+   * - R13
+     - The LO pin is capacitive and unterminated, so the quad swing rests
+       on the 50 ohm source.
+     - medium
+     - Comes with the model and the datasheet: the LO drive sweep and the
+       LO input impedance.
+     - Not run yet.
+     - Not run yet.
+   * - R14
+     - No run shows the TCT trade of linearity against power through the
+       sub-tail current.
+     - medium
+     - Comes with the model and the datasheet: the iref sweep with gain,
+       IIP3, power and the stack margins.
+     - Not run yet.
+     - Not run yet.
+   * - R15
+     - The cg, bias and nf benches named devices inside dl_core, which are
+       renumbered once it is extracted.
+     - high
+     - The cg bench saves nets only, with the inner nets tail, sp and sn
+       labelled in the layout. The bias bench runs with ``--schematic``
+       (``make bias-corners`` too). The nf bench no longer splits the noise
+       by instance names: a third .noise run holds the quad gates at
+       ground, and its output is the noise after the quad.
+     - ``signoff sim`` of cg at tt on the extracted core, then the whole
+       CI.
+     - cg at tt reads 11.02 dB on the extracted core against 11.35 dB on
+       the schematic. The nf split by nets reads 14.83 dB at tt on the
+       schematic against 14.82 dB from the instance names.
+   * - R16
+     - A fault planted in cells/dl_core.spice is not simulated once the
+       layout stands in for it.
+     - high
+     - quad_miswired patches layout/dl_core.tcl as well, the same slip in
+       both, and its build step is ``make layout``.
+     - The faults check of the whole CI; before it, the patch applied to a
+       copy and cg at tt.
+     - The copy gives -59.9 dB at tt, so cg_tt fails.
+   * - R17
+     - Degenerating the IF pair changes dl_core's ports, and a layout drawn
+       from the old netlist would fail LVS late.
+     - medium
+     - The topology and the port list (isp and isn added, resistors kept in
+       dl_loads) were settled before the layout was drawn.
+     - LVS of the drawn core in ``signoff run
+       signoff/dome_ladder_core.toml``.
+     - 9 devices (after parallel devices merge) and 14 ports match.
+   * - R18
+     - The model rows get no mismatch models from their header.
+     - medium
+     - Comes with the model.
+     - Not run yet.
+     - Not run yet.
+   * - R19
+     - sweeps/sweeps.toml listed dl_core as a schematic, so the sweeps
+       would run a core with neither wire loads nor extraction.
+     - medium
+     - sweeps/sweeps.toml gives dl_core the same layout as
+       signoff/dome_ladder.toml.
+     - ``make crossings-extracted`` and ``make margins``, on the extracted
+       core.
+     - At the five crossings the extracted core gives 8.87 dB
+       (ff_hot_lv_lowrc) to 13.72 dB (ff_cold_highrc) at 2.4 GHz, flat
+       within +0.27 and -0.15 dB from 1.0 to 3.0 GHz, 0.30 to 0.40 dB
+       below the schematic without wire loads (``make crossings-extracted``
+       against ``make crossings``). The
+       schematic crossings of the bias, loop, start-up, cg and iip3 benches
+       all pass their rows' limits: sub-tail ratio 19.82 to 20.23, phase
+       margin 79.9 deg or more, settling 244 ns or less, IIP3 +0.34 dBm or
+       more.

@@ -6,7 +6,8 @@ dome-ladder failures
 ==================
 
 Each failure met while building the mixer is listed with its cause and fix.
-Figures are from the runs named, on the schematic netlists.
+Figures are from the runs named, on the schematic netlists unless a run on
+the extracted core is named.
 
 1.1 Bias levels on poly resistors moved with the resistor corner
 -----------------------------------------------------------------
@@ -64,6 +65,27 @@ below 0.3 V at ss_hot_lowrc and the gate peak reached 1.837 V at ss_cold. A
 coupling capacitor's corner, and the swing now spans 0.307 to 0.393 V over
 the corners and LO frequencies.
 
+1.7 IF stage gain and IM3 followed the corner
+---------------------------------------------
+
+The first cut's IF pair had no degeneration, so its gain was gm times the
+load: 4.25 to 7.59 dB over the corners and crossings. The corners with the
+most gain drove it hardest, and IIP3 fell to -3.06 dBm at ss_cold and
+-3.15 dBm at ff_cold_highrc (``make linearity STAGE=first_cut``). The pair
+is now degenerated in res_high_po, with loads and degeneration made of the
+same 120 ohm unit, and runs at 1.5 mA a side. Its gain spreads 4.02 to
+5.36 dB, and IIP3 is +0.06 dBm or more at every corner and crossing
+(``make linearity STAGE=degenerated_if``).
+
+1.8 Wire resistance too slow to simulate
+----------------------------------------
+
+With ``parasitics = "rc"`` the extracted core held about 3,300 wire
+resistors, and one 2.4 GHz transient of cg_2g4 took more than 9 CPU
+minutes at each corner against about 6 s with capacitance only. The run
+was stopped before it gave a figure. The sign-off extracts capacitance only,
+and the docs say that wire resistance is left out.
+
 2. Bench failures
 =================
 
@@ -99,11 +121,30 @@ the file as one written without ``wr_singlescale``. The reader now drops a
 repeated scale column that equals the scale and still refuses one that does
 not (tests/cases/every_vector.txt and scale_differs.txt).
 
+2.5 Benches named devices inside the drawn core
+-----------------------------------------------
+
+The cg, bias and nf benches read devices inside dl_core by instance name,
+which are renumbered once the core is extracted. The cg bench now saves
+nets only (tail, sp and sn are labelled in the layout), the bias bench runs
+with ``--schematic``, and the stack margins of the extracted core are its
+node voltages against the Vdsat of a schematic run at the same corner
+(``make margins``). The nf bench splits its noise by a third .noise run
+with the quad gates at ground, whose output is the noise after the quad.
+
+2.6 Quad-off noise taken at one frequency only
+----------------------------------------------
+
+The first version of that split kept the quad-off noise at the IF alone and
+subtracted it from the quad-on noise at the RF as well, where the IF stage's
+noise is far smaller, which left a negative share and a math domain error.
+Both states are now subtracted point by point, and a share that is not
+positive stops the post script.
+
 3. Attempts at missed limits
 ============================
 
-The stretch rows are unmet. Attempts are recorded here so that the count is
-kept.
+Attempts at the stretch rows are recorded here so that the count is kept.
 
 3.1 IIP3 stretch, attempt 1
 ---------------------------
@@ -116,7 +157,18 @@ at the same gain, 20/0.15 gave -0.06 dBm, and 24/0.3 gave +1.67 dBm but
 was left at 40/0.3. These were scratch runs on the first-cut bias and LO
 buffer.
 
-3.2 Noise figure stretch
+3.2 IIP3 stretch, attempt 2
+---------------------------
+
+The IF pair was degenerated (section 1.7) and given the current that the
+power budget leaves, about 1.5 mA a side, with 28 fingers of the 5/0.3
+replica finger in dl_bias. IIP3 at tt is +2.37 dBm on the schematic
+(``make linearity STAGE=degenerated_if``) and +2.34 dBm with the core
+extracted (``signoff sim`` of iip3 at tt), against +2 dBm, for 12.46 mW
+of power at tt (power bench, schematic) against 13 mW. The row is met at
+this attempt.
+
+3.3 Noise figure stretch
 ------------------------
 
 No attempt yet. The estimate is 13.9 to 16.9 dB. At tt the RF pair's

@@ -11,9 +11,12 @@ Fig. 2 and Table 1) is a double-balanced mixer whose RF source-coupled pair
 sits on a sub-tail transistor. The sub-tail current, not the pair's size
 alone, sets the pair's overdrive and with it the linearity. That reference
 runs at 1.2 V in 180 nm. This note records what changed in the port to the
-SKY130 1.8 V devices and why. Figures quoted here come from the whole
-``signoff run`` of 2026-12-23 on the schematic netlists, from
-``make bias-corners`` or from ``make band`` (sweeps/results), as stated.
+SKY130 1.8 V devices and why. Each figure names the run that made it:
+``make bias-corners`` and ``make linearity`` on the schematic netlists,
+``make margins`` and ``make crossings-extracted`` with the core extracted
+from its layout, ``make band`` on the first cut, all kept in
+sweeps/results. Sections 4 and 5 were written for the first cut and still
+quote its figures where they say so.
 
 2. Supply
 =========
@@ -41,7 +44,8 @@ RF pair        30/0.15      Shortest length for gm and the quad-source pole. W t
                             L of 4.5 um2 bounds the offset that leaks as f_LO.
 Switches       32/0.15      Shortest length for speed and the least gate
                             capacitance for the LO buffer to drive.
-IF pair        40/0.3       L = 0.3 keeps ro well above the 900 ohm load.
+IF pair        140/0.3      28 fingers of the 5/0.3 replica in dl_bias. L = 0.3 keeps
+                            ro well above the 600 ohm load and matches the replica.
 LO inverters   150 and      Shortest length for edges at 2.9 GHz at the slow
                33/0.15      corners. pfet_01v8 is kept at 0.15 because it grows
                             much weaker at 0.25 and longer.
@@ -121,8 +125,10 @@ the LO stopped, and a sub-tail current of 19.83 to 20.22 times iref.
 5. Band at the slow corners
 ===========================
 
-The gain at 2.4 GHz and its flatness from 1.0 to 3.0 GHz, from the cg bench
-on the schematic, are listed in the following table.
+The gain at 2.4 GHz and its flatness from 1.0 to 3.0 GHz of the first cut,
+from the cg bench on the schematic with estimated wire loads, are listed in
+the following table. Section 7 gives the gain of the present design,
+schematic against extracted.
 
 ==============  ==============  ===================  ===================
 Corner          Gain at 2.4     1.0 GHz less 2.4     3.0 GHz less 2.4
@@ -136,7 +142,146 @@ ff_cold         13.52 dB        +0.09 dB             -0.05 dB
 
 ``make band`` sweeps the RF from 0.5 to 5 GHz with the IF at 100 MHz. The
 gain falls by 1.07 dB over that span at ss_hot and by 0.95 dB at
-ss_hot_lowrc, so the schematic reaches 5 GHz at every corner with more than
-1.9 dB to spare against 6 dB. These are schematic figures with estimated
-wire loads. The drawn and extracted core is the next step, and the band
-must be measured again on it.
+ss_hot_lowrc, so the first cut's schematic reaches 5 GHz at every corner
+with more than 1.9 dB to spare against 6 dB. These are first-cut schematic
+figures with estimated wire loads. The band has not yet been swept again
+on the extracted core; section 7 gives its gain at 1.0, 2.4 and 3.0 GHz.
+
+6. IF stage
+===========
+
+In the first cut the IF stage was a common-source pair on 900 ohm loads.
+Its gain followed gm times the load, 4.25 to 7.59 dB over the corners and
+crossings, and the corners with the most gain drove it hardest: IIP3 fell
+to -3.06 dBm at ss_cold and -3.15 dBm at ff_cold_highrc
+(sweeps/results/linearity_first_cut.txt).
+
+The pair is now degenerated in res_high_po. Its loads are five 120 ohm
+units in series (600 ohm) and its degeneration two such units in parallel
+(60 ohm), all in dl_loads, so that the stage's voltage gain::
+
+    A_IF = R_IF || (R_load/2) / (Rs + 1/(gm + gmb))
+
+tends to a ratio of like resistors as (gm + gmb) Rs grows, and its IM3
+falls by about (1 + (gm + gmb) Rs)^2. With about 1.5 mA a side, the
+(gm + gmb) Rs is about 1.3 at tt. The pair is 28 fingers of the 5/0.3
+finger that dl_bias biases at 50 uA over 14 units in series, 28 times the
+degeneration, so each IF device carries 28 times that finger's current at
+every resistor corner. dl_core gains the ports isp and isn, the
+degenerated sources, and keeps no resistor.
+
+The cell ports, with isp and isn added, are listed in the following table.
+
+==========  ===============================================================
+Cell        Ports, in order
+==========  ===============================================================
+dl_core     gp gn vtail lbp lbn qp qn igp ign ifp ifn isp isn vss
+dl_loads    qp qn igp ign vgif ifp ifn isp isn vdd vss
+==========  ===============================================================
+
+``make linearity`` on the schematic gives an IF stage gain (cg less the
+gain at the quad drains) of 4.02 to 5.36 dB over the corners and crossings,
+and IIP3 from +0.06 dBm (ss_cold) to +4.36 dBm (ss_hot_lowrc), +2.37 dBm at
+tt (sweeps/results/linearity_degenerated_if.txt). At the corners with the
+least IIP3 the RF stage now sets most of it: 2.83 dBm at the quad drains at
+ss_cold and 2.38 dBm at ff_cold_highrc. The extra 1.3 mA costs power:
+12.46 mW at tt (power bench, schematic), against 13 mW.
+
+7. Layout of the core
+=====================
+
+7.1 Floorplan
+-------------
+
+layout/dl_core.tcl places the kit's nfet_01v8 generator and draws the
+wiring explicitly; ``make layout`` writes build/layout/dl_core.gds. From the
+bottom, the rows are the sub-tail, the RF pair, the quad (two rows) and the
+IF pair (two rows), inside a substrate ring. The drawn core is 25.9 um by
+46.7 um, 1210 um2 (``signoff run signoff/dome_ladder_core.toml``,
+dl_core.area_um2).
+
+.. image:: plots/dl_core_layout.png
+   :width: 240
+
+The matching choice of each row, and what it serves, are listed in the
+following table.
+
+============  ======================================  ======================================
+Row           Placement                               What it serves
+============  ======================================  ======================================
+Sub-tail      Two halves of 10 fingers, mirrored      Equal source and drain wiring for the
+              about the pair's axis, dummies at the   two pair halves, so the tail node is
+              ends                                    symmetric and the ratio to the unit holds
+RF pair       A B A B, mirrored about the axis,       Offset and gradients, which leak as f_LO
+              dummies at the ends; the tail track     at the IF; sp and sn couple alike to the
+              runs between the sp and sn tracks       tail
+Quad          Two-by-two common centroid: gates       Each LO phase has its centroid at the
+              cross on the diagonals, sp feeds the    middle, so a gradient in threshold does
+              left column and sn the right; dummies   not unbalance the commutation (LO
+              at the row ends                         feedthrough and second order)
+sp, sn        Mirror-image m3 risers of equal length  Equal capacitance at the two quad source
+              over the quad dummies, each crossing    nodes, which sets the pole and the
+              the other's track once                  balance of the RF current
+IF pair       A B A B over B A B A in two rows,       Offset and gradients of the IF pair,
+              dummies at the ends                     which set the IF output's DC balance
+LO lines      m4, between the two quad rows, over     The LO stays off the IF pair's nets. In
+              none of the IF pair's m2; in plan each  plan each LO line is 2.1 um from one
+              line lies between both quad drain       quad drain track and 2.9 um from the
+              tracks                                  other, a small unbalance that the lo_ft
+                                                      row measures on the extracted core
+============  ======================================  ======================================
+
+Every port and the inner nets tail, sp and sn are labelled on metal with
+the schematic's names, so that the benches probe them on the extracted
+core. ``signoff run signoff/dome_ladder_core.toml`` passes DRC (KLayout and
+Magic), LVS (9 devices after parallel fingers merge, and 14 ports) and
+extraction (213 fF of wiring capacitance). Extraction is capacitance only:
+with ``parasitics = "rc"`` one 2.4 GHz transient of the core took more than
+9 CPU minutes at each corner against about 6 s, and the run was stopped, so
+wire resistance is left out of every figure here.
+
+7.2 Gain, schematic against extracted
+-------------------------------------
+
+The conversion gain at 1.0, 2.4 and 3.0 GHz on the schematic (no wire loads
+in the core; ``make linearity STAGE=degenerated_if``) and on the extracted
+core (``make margins``) are listed in the following table, in dB.
+
+================  ============  ============  ============  ============  ============  ============
+Corner            1.0 schem.    1.0 extr.     2.4 schem.    2.4 extr.     3.0 schem.    3.0 extr.
+================  ============  ============  ============  ============  ============  ============
+tt                11.48         11.24         11.35         11.02         11.27         10.89
+ss_cold           13.09         12.82         12.93         12.56         12.84         12.40
+ss_hot            10.50         10.20         10.29         9.88          10.17         9.70
+ss_hot_lowrc      8.63          8.26          8.43          7.96          8.32          7.80
+ff_cold           12.17         11.95         12.14         11.85         12.11         11.78
+ss_cold_lowrc     11.12         10.81         10.98         10.58         10.89         10.44
+ff_hot_lv_highrc  11.17         10.93         11.00         10.66         10.90         10.51
+ff_hot_lv_lowrc   9.37          9.10          9.22          8.87          9.14          8.74
+ff_cold_highrc    14.07         13.85         14.02         13.72         13.98         13.63
+tt_hot_hv         10.86         10.61         10.74         10.40         10.67         10.27
+================  ============  ============  ============  ============  ============  ============
+
+Extraction costs 0.29 to 0.47 dB at 2.4 GHz, most at ss_hot_lowrc, and
+leaves the flatness within +0.33 and -0.18 dB. The lowest gain, 7.96 dB at
+ss_hot_lowrc, keeps 1.96 dB over the specification's 6 dB.
+
+7.3 Stack margins on the extracted core
+---------------------------------------
+
+Over the LO period, with the LO at 0.9, 2.3 and 2.9 GHz, the pair keeps
+0.068 V or more of Vds over Vdsat (ss_cold) and the sub-tail 0.079 V or
+more (ss_hot_lowrc), at the five corners and the five crossings
+(sweeps/results/margins_extracted.txt). The extracted devices are
+renumbered, so each Vdsat comes from a schematic run at the same corner and
+time, and each Vds from the extracted core's nets.
+
+7.4 Mismatch
+------------
+
+``make mismatch`` runs 10 fixed-seed mismatch samples. At ss_hot_lowrc the
+extracted core gives 7.66 to 8.08 dB at 2.4 GHz (sigma 0.13 dB), flat
+within +0.30 and -0.16 dB; the schematic samples of sweeps/margins.sp keep
+the sub-tail 0.061 V and the pair 0.075 V or more over Vdsat. At tt the
+sub-tail current is 18.94 to 20.76 times iref (sigma 0.61, about 3%) on the
+schematic (sweeps/results/mismatch_*.txt).

@@ -6,10 +6,13 @@ mixer from a 180 nm, 1.2 V process to the kit's 1.8 V devices. An NMOS RF
 source-coupled pair sits on a TCT sub-tail whose current is a fixed multiple
 (20) of the reference current at pin iref. An NMOS switching quad commutates
 the pair's currents into resistive loads, driven by a self-biased CMOS LO
-buffer that is AC-coupled to the quad gates. A common-source IF pair on
-resistive loads drives the 1 kohm and 0.5 pF differential IF load. There is
-no inductor, and the whole mixer is hand-written SPICE on nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1.
+buffer that is AC-coupled to the quad gates. A common-source IF pair,
+degenerated and loaded by like poly resistors, drives the 1 kohm and 0.5 pF
+differential IF load. There is no inductor, and the whole mixer is
+hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
+The core (sub-tail, RF pair, quad and IF pair) is drawn in Magic from the
+kit's device generators, and sign-off simulates it from its extracted
+netlist.
 
 ## 1. Block diagram
 
@@ -28,7 +31,7 @@ rfn o--| dl_rf_input |------->| dl_core                      |--o ifp
 lop o--+--------------+lbp,lbn|  IF pair                     |
 lon o--| dl_lo_buffer |------>|                              |
        +--------------+       +------------------------------+
-          xop=fbp, xon=fbn      qp,qn |   ^ igp,ign   ^ ifp,ifn
+          xop=fbp, xon=fbn      qp,qn |   ^ igp,ign   ^ ifp,ifn, isp,isn
           (closed in the top)  +-----------------------------+
                                | dl_loads                    |
                                +-----------------------------+
@@ -84,8 +87,10 @@ The project needs these tools:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
   the pending list.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- Magic, which runs layout/dl_core.tcl over the kit's device generators.
 - Python 3.11 with numpy, scipy and pytest; matplotlib only for
-  `doc/plots/make_plots.py`.
+  `doc/plots/make_plots.py`, and the klayout module only for
+  `doc/plots/layout_plot.py`.
 
 ## 4. Commands
 
@@ -93,15 +98,20 @@ The main benches at the typical corner run with
 
     make benches            # or CORNER=ss_hot make benches
 
-The tests, the bias bench at every corner, `signoff run` on every
-configuration in signoff/ and the pending list run with
+The layout of the core is built into build/layout with
+
+    make layout
+
+The tests, the bias bench at every corner, the layout, `signoff run` on
+every configuration in signoff/ and the pending list run with
 
     make test
 
 which is what `.ci/run` calls. Sweeps too long for CI (the band, the iref
-sweep, LO feedthrough at three LO frequencies and the loop-injection
-comparison) run with `make sweeps` and record their output in
-sweeps/results.
+sweep, LO feedthrough at three LO frequencies, the loop-injection
+comparison, gain and IIP3 at every corner and crossing, the crossings, the
+mismatch samples and the stack margins of the extracted core) run with
+`make sweeps` and record their output in sweeps/results.
 
 ## 5. Run times
 
@@ -130,5 +140,6 @@ table. The spec check took 42 s of wall time on 8 cores, the planted fault
 | measure | Tone, IIP3, isolation, power, settling and loop-gain measurement |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | sweeps | Runs kept out of CI and their recorded results |
+| layout | The Magic script that draws the core (`make layout` writes build/layout) |
 | tests | Measurement tests, their generated records and the planted faults |
 | doc | Design review, ported design, failures and plots |
