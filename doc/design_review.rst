@@ -214,7 +214,9 @@ following table.
        CI.
      - cg at tt reads 11.02 dB on the extracted core against 11.35 dB on
        the schematic. The nf split by nets reads 14.83 dB at tt on the
-       schematic against 14.82 dB from the instance names.
+       schematic against 14.82 dB from the instance names. The clean-clone
+       CI run at commit 9848fa4 runs every bench of the whole mixer on the
+       extracted core without a missing vector.
    * - R16
      - A fault planted in cells/dl_core.spice is not simulated once the
        layout stands in for it.
@@ -223,7 +225,8 @@ following table.
        both, and its build step is ``make layout``.
      - The faults check of the whole CI; before it, the patch applied to a
        copy and cg at tt.
-     - The copy gives -59.9 dB at tt, so cg_tt fails.
+     - The copy gives -59.9 dB at tt, so cg_tt fails. The faults check of
+       the clean-clone CI run at commit 9848fa4 catches it.
    * - R17
      - Degenerating the IF pair changes dl_core's ports, and a layout drawn
        from the old netlist would fail LVS late.

@@ -50,29 +50,44 @@ The pins of the top cell are listed in the following table.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/dome_ladder.toml`
-that `.ci/run` made on 2026-12-23, on the schematic netlists of every cell
-(no cell is drawn yet). Each names the bench and the corner of its worst value. The limits are
-the specification's. Conversion gain and flatness bind on extracted
-transistors, so these schematic figures do not yet sign them off.
+that `.ci/run` made on a clean clone on 2026-12-23, at commit 9848fa4. In
+that run dl_core is simulated from the netlist extracted from its layout
+(capacitance only), and the other four cells from their schematics with the
+top cell's estimated wire loads. Each figure names its bench and the corner
+of its worst value. The limits are the specification's.
 
-| Figure | Limit | Result | Bench, corner |
-|---|---|---|---|
-| Conversion gain, 2.4 GHz, typical | 6 dB or more | 12.48 dB | cg, tt |
-| Conversion gain, 2.4 GHz, every corner | 6 dB or more | 8.58 dB | cg, ss_hot_lowrc |
-| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.26 dB | cg, ss_hot |
-| Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.13 dB | cg, ss_hot |
-| IIP3, two -20 dBm tones, typical | -2 dBm or more | +0.01 dBm | iip3, tt |
-| LO isolation, 10 mismatch samples | 30 dB or more | 37.1 dB | lo_ft, ff_cold sample 6 |
-| Total power, typical | 13 mW or less | 10.13 mW | power, tt |
-| LO buffer loop phase margin | 45 deg or more | 81.2 deg | lo_loop, ss_cold |
-| Start-up settling | 1000 ns or less | 253 ns | startup, ss_cold |
-| DSB noise figure, estimate (stretch) | 12 dB or less | 16.9 dB, unmet | nf, ss_hot_lowrc |
-| IIP3, typical (stretch) | +2 dBm or more | +0.01 dBm, unmet | iip3, tt |
-| IIP3 from the model | -5 dBm or more | not built | none |
-| Model against transistors | within 1 dB | not built | none |
+| Figure | Limit | Result | Netlist | Bench, corner |
+|---|---|---|---|---|
+| Conversion gain, 2.4 GHz, typical | 6 dB or more | 11.02 dB | core extracted | cg, tt |
+| Conversion gain, 2.4 GHz, every corner | 6 dB or more | 7.96 dB | core extracted | cg, ss_hot_lowrc |
+| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.33 dB | core extracted | cg, ss_hot |
+| Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.18 dB | core extracted | cg, ss_hot |
+| IIP3, two -20 dBm tones, typical | -2 dBm or more | +2.34 dBm | core extracted | iip3, tt |
+| LO isolation, 10 mismatch samples | 30 dB or more | 40.3 dB | core extracted | lo_ft, ff_cold sample 4 |
+| Total power, typical | 13 mW or less | 12.48 mW | core extracted | power, tt |
+| LO buffer loop phase margin | 45 deg or more | 81.1 deg | core extracted | lo_loop, ss_cold |
+| Start-up settling | 1000 ns or less | 253 ns | core extracted | startup, ss_cold |
+| DSB noise figure, estimate (stretch) | 12 dB or less | 16.7 dB, unmet | core extracted | nf, ss_hot_lowrc |
+| IIP3, typical (stretch) | +2 dBm or more | +2.34 dBm | core extracted | iip3, tt |
+| IIP3 from the model | -5 dBm or more | not built | none | none |
+| Model against transistors | within 1 dB | not built | none | none |
 
-The gain across the band, from `make band` on the schematic, is plotted
-below. It falls by 1.1 dB from 0.5 to 5 GHz at ss_hot.
+The same CI run of `signoff run signoff/dome_ladder_core.toml` passes DRC,
+LVS and extraction of the drawn core, gives 7.96 dB (ss_hot_lowrc) to
+12.56 dB (ss_cold) of gain at 2.4 GHz on the extracted core against the
+specification's 6 dB (row cg_2g4_core), and reports an area of 1210 um2.
+Its planted layout fault (two quad gate drops swapped) is caught, and so is
+the circuit fault of the whole mixer.
+
+The layout of the core, from `doc/plots/layout_plot.py`, is shown below.
+From the bottom, the rows are the sub-tail, the RF pair, the quad and the
+IF pair, inside a substrate ring (25.9 by 46.7 um).
+
+![Layout of the core](doc/plots/dl_core_layout.png)
+
+The gain across the band of the first cut, from `make band` on the
+schematic, is plotted below. It fell by 1.1 dB from 0.5 to 5 GHz at
+ss_hot. The band has not yet been swept on the extracted core.
 
 ![Conversion gain against RF frequency](doc/plots/band.png)
 
@@ -116,20 +131,25 @@ mismatch samples and the stack margins of the extracted core) run with
 ## 5. Run times
 
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
-2026-12-23, from `python3 doc/run_times.py`, are listed in the following
-table. The spec check took 42 s of wall time on 8 cores, the planted fault
-16 s, and the whole of `.ci/run` 66 s.
+2026-12-23 at commit 9848fa4, from `python3 doc/run_times.py`, are listed in
+the following table. The spec check of the whole mixer took 550 s of wall
+time on 8 cores, its planted fault 161 s, the core configuration 75 s for
+its spec check and 79 s for its fault, and the whole of `.ci/run` 14 min
+47 s. The extracted core holds every finger as its own device, which makes
+each transient about ten times slower than on the schematic. Other jobs
+shared the machine during the last minutes of the run.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 17 | 75 |
-| iip3 | 1 | 8 | 8 |
-| lo_ft | 50 | 7 | 228 |
-| lo_loop | 5 | 1 | 3 |
-| nf | 5 | 1 | 3 |
-| power | 1 | 4 | 4 |
-| startup | 5 | 1 | 3 |
-| all | | | 325 |
+| cg | 5 | 137 | 670 |
+| iip3 | 1 | 87 | 87 |
+| lo_ft | 50 | 85 | 3262 |
+| lo_loop | 5 | 4 | 20 |
+| nf | 5 | 9 | 42 |
+| power | 1 | 72 | 72 |
+| startup | 5 | 5 | 24 |
+| cg_2g4 (core configuration) | 5 | 74 | 349 |
+| all | | | 4525 |
 
 ## 6. Contents
 
