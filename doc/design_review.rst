@@ -87,12 +87,15 @@ following table.
      - The model's tau taken as the buffer's edge time gives a wrong
        switching loss, more than the 1 dB agreement limit.
      - medium
-     - The model will take tau as the commutation window over the
-       differential gate slope at the crossing.
-     - Unit test of the tau extraction and model_agreement at tt and
-       ss_cold.
-     - Not run. The model is not built yet, and this finding is on the
-       pending list with it.
+     - tau is the commutation window (2 over the slope of the quad's
+       current steering at its crossing, from a DC sweep) over the
+       differential gate slope at the crossing (from a transient of the LO
+       buffer driving the quad).
+     - Unit tests of the tau extraction (tests/test_model.py) and
+       model_agreement at every corner (CI).
+     - tau at 2.3 GHz is 31.7 ps (ff_cold) to 53.0 ps (ss_hot_lowrc), and
+       the model's gain is within 0.25 dB of the transistors' at every
+       corner.
    * - R6
      - A stacked cascode reference needs 1.77 V at ss_cold and its mirror
        device sits at 0.79 V of Vds against the sub-tail's 0.25 V, so the
@@ -189,18 +192,35 @@ following table.
      - The LO pin is capacitive and unterminated, so the quad swing rests
        on the 50 ohm source.
      - medium
-     - Comes with the model and the datasheet: the LO drive sweep and the
-       LO input impedance.
-     - Not run yet.
-     - Not run yet.
+     - None in the circuit, because the specification names the source.
+       The datasheet gives the LO input impedance and the LO range over
+       which the gain stays within 1 dB.
+     - ``make lo-drive`` (-6 to +6 dBm at tt and ss_hot_lowrc, gain,
+       power, and LO isolation over the 10 mismatch samples) and ``make
+       lo-impedance`` (AC at tt), core extracted.
+     - The gain stays within 1 dB of its 0 dBm value over the whole sweep
+       (10.74 to 11.12 dB at tt, 7.52 to 8.13 dB at ss_hot_lowrc). The
+       isolation is 37.4 dB or more. The power at tt rises to 13.87 mW at
+       -6 dBm, because the self-biased buffer draws more with less drive.
+       The LO input is 1.50 kohm in parallel with 96 fF at 2.3 GHz.
    * - R14
-     - No run shows the TCT trade of linearity against power through the
+     - No run showed the TCT trade of linearity against power through the
        sub-tail current.
      - medium
-     - Comes with the model and the datasheet: the iref sweep with gain,
-       IIP3, power and the stack margins.
-     - Not run yet.
-     - Not run yet.
+     - The iref sweep over the range in which the stack stays saturated at
+       ss_cold, with gain, IIP3, power and margins at each point, plotted
+       in the datasheet with the default marked.
+     - ``make tct-sweep`` (transistors, core extracted; margins on the
+       schematic) and ``make model-tct`` (the model at every corner).
+     - The stack stays saturated at ss_cold from 24.7 to 170.9 uA. From 25
+       to 125 uA, IIP3 at tt rises from -2.16 to +2.77 dBm and the power
+       from 5.7 to 14.7 mW. Above 125 uA the switches and the IF pair leave
+       saturation first and IIP3 falls. The default of 100 uA gives +2.34
+       dBm for 12.48 mW. Through the model, IIP3 at 100 uA is -0.09 dBm
+       (ss_cold) to +4.80 dBm (ss_hot_lowrc). The model refuses its fit at
+       three points at the top of the trade (ss_cold at 165 uA, ss_hot at
+       150 and 165 uA), where its stages' AC and DC gains part by more
+       than 5%. These stay as listed misses.
    * - R15
      - The cg, bias and nf benches named devices inside dl_core, which are
        renumbered once it is extracted.
@@ -237,11 +257,17 @@ following table.
        signoff/dome_ladder_core.toml``.
      - 9 devices (after parallel devices merge) and 14 ports match.
    * - R18
-     - The model rows get no mismatch models from their header.
+     - The model rows get no mismatch models from their header, so the
+       feedthrough term has no offset to work from.
      - medium
-     - Comes with the model.
-     - Not run yet.
-     - Not run yet.
+     - The model takes the offset spread from the kit's matching
+       coefficient of the threshold and the pair's gate area, read from the
+       simulated netlist, and prints it.
+     - The model bench at every corner (CI).
+     - sigma of 2.24 mV for 4.5 um2, and a 3-sigma isolation of 40.7 dB or
+       more at 0.9 GHz. The plain coefficient leaves out a factor of about
+       1.4 that the kit's model library adds at 0.15 um, so the term is
+       about 3 dB optimistic against the lo_ft row's samples (40.3 dB).
    * - R19
      - sweeps/sweeps.toml listed dl_core as a schematic, so the sweeps
        would run a core with neither wire loads nor extraction.

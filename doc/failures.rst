@@ -141,6 +141,17 @@ noise is far smaller, which left a negative share and a math domain error.
 Both states are now subtracted point by point, and a share that is not
 positive stops the post script.
 
+2.7 Model refuses the top of the TCT trade
+------------------------------------------
+
+Over the TCT trade (``make model-tct``), the model bench stops at ss_cold
+with 165 uA and at ss_hot with 150 and 165 uA of iref. There the stack
+leaves saturation, and the RF pair's or the IF stage's AC gain differs
+from its DC sweep by 5 to 13%, which the bench takes as a fit it cannot
+trust. The check stays, the three points are recorded as misses, and the
+target ends with an error. The default setting is well inside the range
+where the fit holds.
+
 3. Attempts at missed limits
 ============================
 
@@ -168,9 +179,65 @@ extracted (``signoff sim`` of iip3 at tt), against +2 dBm, for 12.46 mW
 of power at tt (power bench, schematic) against 13 mW. The row is met at
 this attempt.
 
-3.3 Noise figure stretch
-------------------------
+3.3 Noise figure stretch, budget
+--------------------------------
 
-No attempt yet. The estimate is 13.9 to 16.9 dB. At tt the RF pair's
-thermal noise referred to the 50 ohm source is the largest share (about 8
-times the source a side at 2.4 GHz), then the IF pair and the IF loads.
+The nf bench's record holds each device's share of the noise factor F,
+where the source counts 1 and NF = 10 log(F pi^2/8). The shares on the
+extracted core at tt and ss_hot_lowrc are listed in the following table.
+They were read from scratch runs of the nf bench in copies of the tree,
+with device names from a ``--schematic`` run.
+
+=============================  ============  ==============
+Contributor                    tt            ss_hot_lowrc
+=============================  ============  ==============
+RF pair                        16.24         22.50
+Quad loads                     2.66          4.58
+IF pair                        1.41          3.00
+IF gate-bias resistors         1.22          2.86
+IF degeneration                0.73          1.24
+RF termination                 1.00          1.14
+Source                         1.00          1.00
+F (NF)                         25.0 (14.9)   37.9 (16.7)
+=============================  ============  ==============
+
+The 100 ohm shunt termination halves the source voltage at the pair's
+gates, so the pair's channel noise counts about four times against the
+source, and the termination's own noise equals the source's. With a
+noiseless RF pair, F at ss_hot_lowrc would still be 15.4 (12.8 dB), so the
+specification's 12 dB there needs the noise after the quad to fall as well,
+which takes more gain ahead of the IF stage and costs IIP3.
+
+3.4 Noise figure stretch, attempts 1 to 3
+-----------------------------------------
+
+Each attempt was made in a copy of the tree and run on the extracted core.
+An attempt is kept only if no binding figure loses margin. The figures
+against the design as it stands are listed in the following table.
+
+=========================  ==========  =============  =============  =============
+Figure                     Design      Attempt 1      Attempt 2      Attempt 3
+=========================  ==========  =============  =============  =============
+Change                     none        RF pair 60/    IF gate-bias   Quad loads
+                                       0.15           18 kohm        594 ohm
+nf, tt (dB)                14.90       13.48          14.69          14.78
+nf, ss_cold (dB)           13.86       12.36          13.71          13.78
+nf, ss_hot_lowrc (dB)      16.70       14.91          16.37          16.53
+cg, ss_hot_lowrc (dB)      7.96        10.94          8.52           8.61
+IIP3, tt (dBm)             +2.34       -0.49          +2.04          +2.09
+Power, tt (mW)             12.48       12.60          not run        not run
+Start-up, worst (ns)       253         305            385            253
+LO isolation, ff_cold      40.3        45.8           not run        40.2
+=========================  ==========  =============  =============  =============
+
+Attempt 1 doubles the RF pair's width at the same current (schematic and
+layout script, DRC, LVS and cg_2g4_core passed in the copy, 1288 um2), which
+lowers its overdrive and costs 2.8 dB of IIP3, as the TCT equations of the
+ported-design note predict. Attempt 2 raises the IF gate-bias resistors,
+which loaded the IF coupling; the IF stage is driven harder and the
+coupling settles more slowly. Attempt 3 raises the quad loads to the
+0.95 V quad-drain bound at ss_cold. None is kept, because each costs IIP3
+at tt, and 1 and 2 also slow the start-up. The best figure reached is
+14.91 dB at ss_hot_lowrc (attempt 1). Not run: lo_loop for every attempt
+(none touches the LO path), power for attempts 2 and 3 (no DC change),
+lo_ft for attempt 2, and cg at the other corners for attempts 2 and 3.

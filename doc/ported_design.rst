@@ -13,10 +13,9 @@ alone, sets the pair's overdrive and with it the linearity. That reference
 runs at 1.2 V in 180 nm. This note records what changed in the port to the
 SKY130 1.8 V devices and why. Each figure names the run that made it:
 ``make bias-corners`` and ``make linearity`` on the schematic netlists,
-``make margins`` and ``make crossings-extracted`` with the core extracted
-from its layout, ``make band`` on the first cut, all kept in
-sweeps/results. Sections 4 and 5 were written for the first cut and still
-quote its figures where they say so.
+``make margins``, ``make crossings-extracted`` and ``make band`` with the
+core extracted from its layout, all kept in sweeps/results. Section 4 was
+written for the first cut and still quotes its figures where it says so.
 
 2. Supply
 =========
@@ -78,8 +77,10 @@ and Vov1 of 0.19 V or more.
 
 On these short devices Vov1 is taken as 2 I_D1 / gm1, which includes
 velocity saturation. The bias bench gives gm1 = 8.09 mS and Vov1 = 0.248 V
-at tt, so A_IP3 = 0.81 V and an RF-stage IIP3 of +5.2 dBm. The iip3 bench
-reads +4.4 dBm at the quad drains and +0.0 dBm at the IF output (tt).
+at tt, so A_IP3 = 0.81 V and an RF-stage IIP3 of +5.2 dBm. On the first
+cut's schematic the iip3 bench read +4.4 dBm at the quad drains and
++0.0 dBm at the IF output (tt). With the degenerated IF stage and the core
+extracted it reads +4.2 and +2.3 dBm.
 
 4.2 Overdrive and size set the sub-tail current
 -----------------------------------------------
@@ -122,30 +123,55 @@ would move with the resistor corner by a third. ``make bias-corners`` gives
 a sub-tail Vds of 0.24 to 0.28 V and quad sources of 0.51 to 0.59 V with
 the LO stopped, and a sub-tail current of 19.83 to 20.22 times iref.
 
+4.4 Equations against the measured trade
+----------------------------------------
+
+``make tct-sweep`` moves iref and with it I_T, and the bias bench gives the
+pair's Vov1 = 2 I_D1 / gm1 at each point (tt, schematic). The RF-stage IIP3
+that section 4.1 predicts from Vov1, against the iip3 bench's IIP3 at the
+quad drains (tt, core extracted), is listed in the following table.
+
+==========  ==========  ================  ================  ==============
+iref (uA)   Vov1 (V)    Predicted (dBm)   At the quad       At the IF
+                                          drains (dBm)      output (dBm)
+==========  ==========  ================  ================  ==============
+25          0.139       +0.12             -1.61             -2.16
+50          0.176       +2.17             +0.46             -0.50
+75          0.212       +3.79             +2.42             +1.04
+100         0.248       +5.14             +4.22             +2.34
+125         0.284       +6.33             +5.61             +2.77
+150         0.321       +7.39             +4.31             -0.29
+165         0.343       +7.98             +3.34             -2.55
+==========  ==========  ================  ================  ==============
+
+Up to 125 uA the equation follows the measured slope and reads 0.7 to
+1.7 dB high. Above it, the switches and the IF pair run out of headroom at
+the larger load drops, and the measured IIP3 falls while the equation goes
+on rising. The node-voltage bounds of section 4.3 therefore set the top of
+the trade, as the TCT technique expects, and the default of 100 uA sits
+below that edge with the power at tt within 13 mW.
+
 5. Band at the slow corners
 ===========================
 
-The gain at 2.4 GHz and its flatness from 1.0 to 3.0 GHz of the first cut,
-from the cg bench on the schematic with estimated wire loads, are listed in
-the following table. Section 7 gives the gain of the present design,
-schematic against extracted.
+``make band`` sweeps the RF from 0.5 to 5 GHz with the IF at 100 MHz, on
+the extracted core (sweeps/results/band_*.txt). The gain at the ends of
+that span is listed in the following table.
 
-==============  ==============  ===================  ===================
-Corner          Gain at 2.4     1.0 GHz less 2.4     3.0 GHz less 2.4
-==============  ==============  ===================  ===================
-tt              12.48 dB        +0.18 dB             -0.09 dB
-ss_cold         14.72 dB        +0.22 dB             -0.11 dB
-ss_hot          11.27 dB        +0.26 dB             -0.13 dB
-ss_hot_lowrc    8.58 dB         +0.24 dB             -0.12 dB
-ff_cold         13.52 dB        +0.09 dB             -0.05 dB
-==============  ==============  ===================  ===================
+==============  ==============  ==============  ==============
+Corner          Gain at 0.5     Gain at 5.0     Fall
+==============  ==============  ==============  ==============
+tt              11.29 dB        10.40 dB        0.89 dB
+ss_cold         12.87 dB        11.72 dB        1.15 dB
+ss_hot          10.29 dB        8.95 dB         1.34 dB
+ss_hot_lowrc    8.34 dB         7.13 dB         1.21 dB
+ff_cold         11.96 dB        11.46 dB        0.50 dB
+==============  ==============  ==============  ==============
 
-``make band`` sweeps the RF from 0.5 to 5 GHz with the IF at 100 MHz. The
-gain falls by 1.07 dB over that span at ss_hot and by 0.95 dB at
-ss_hot_lowrc, so the first cut's schematic reaches 5 GHz at every corner
-with more than 1.9 dB to spare against 6 dB. These are first-cut schematic
-figures with estimated wire loads. The band has not yet been swept again
-on the extracted core; section 7 gives its gain at 1.0, 2.4 and 3.0 GHz.
+The slow and hot corners fall most and the fast and cold corner least. At
+ss_hot_lowrc the extracted core still gives 7.13 dB at 5 GHz, 1.1 dB over
+the specification's 6 dB, so the band reaches 5 GHz at every corner. The
+first cut on the schematic fell by 1.07 dB over the same span at ss_hot.
 
 6. IF stage
 ===========

@@ -85,9 +85,9 @@ IF pair, inside a substrate ring (25.9 by 46.7 um).
 
 ![Layout of the core](doc/plots/dl_core_layout.png)
 
-The gain across the band of the first cut, from `make band` on the
-schematic, is plotted below. It fell by 1.1 dB from 0.5 to 5 GHz at
-ss_hot. The band has not yet been swept on the extracted core.
+The gain across the band, from `make band` with the core extracted, is
+plotted below. It falls by 1.34 dB from 0.5 to 5 GHz at ss_hot, and stays
+at 7.13 dB or more up to 5 GHz at every corner.
 
 ![Conversion gain against RF frequency](doc/plots/band.png)
 
@@ -122,11 +122,21 @@ every configuration in signoff/ and the pending list run with
 
     make test
 
-which is what `.ci/run` calls. Sweeps too long for CI (the band, the iref
-sweep, LO feedthrough at three LO frequencies, the loop-injection
+which is what `.ci/run` calls. Sweeps too long for CI run with
+`make sweeps` and record their output in sweeps/results: the band, the
+iref sweep, LO feedthrough at three LO frequencies, the loop-injection
 comparison, gain and IIP3 at every corner and crossing, the crossings, the
-mismatch samples and the stack margins of the extracted core) run with
-`make sweeps` and record their output in sweeps/results.
+mismatch samples, the stack margins of the extracted core, power by block,
+S11, LO leakage and impedance, the LO drive, the TCT trade, and IIP3
+against tone power, RF frequency and iref through the model. The plots in
+doc/plots are made from those records with
+
+    python3 doc/plots/make_plots.py
+    $PYTHON_EXE doc/plots/layout_plot.py      # after make layout
+
+and the tables of the datasheet from a whole sign-off run with
+
+    python3 doc/datasheet_tables.py "RUN NAME"
 
 ## 5. Run times
 
@@ -161,5 +171,6 @@ shared the machine during the last minutes of the run.
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | sweeps | Runs kept out of CI and their recorded results |
 | layout | The Magic script that draws the core (`make layout` writes build/layout) |
+| model | Behavioural model, its block decks and its command bench |
 | tests | Measurement tests, their generated records and the planted faults |
-| doc | Design review, ported design, failures and plots |
+| doc | Datasheet, design review, ported design, failures, plots and their generators |
