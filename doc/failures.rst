@@ -152,6 +152,16 @@ trust. The check stays, the three points are recorded as misses, and the
 target ends with an error. The default setting is well inside the range
 where the fit holds.
 
+2.8 Generated cases counted the byte-code cache
+-----------------------------------------------
+
+The clean-clone CI run failed its tests twice. A paragraph added by hand
+to the generated README of the test records no longer matched its
+generator, and the check that every record under tests/cases/sweep_records
+comes from its generator counted the byte-code cache that Python writes
+there when the generator is imported without PYTHONDONTWRITEBYTECODE. The
+README is generated again, and the check passes over __pycache__.
+
 3. Attempts at missed limits
 ============================
 

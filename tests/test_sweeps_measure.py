@@ -51,7 +51,8 @@ def figures_of(output):
 def test_cases_match_generator():
     expected = generator().build_cases()
     on_disk = {path.relative_to(CASES).as_posix() for path in CASES.rglob("*")
-               if path.is_file() and path.name != "make_sweep_cases.py"}
+               if path.is_file() and path.name != "make_sweep_cases.py"
+               and "__pycache__" not in path.parts}
     assert on_disk == set(expected)
     for name, text in expected.items():
         assert (CASES / name).read_text() == text, name

@@ -33,11 +33,3 @@ The records and their contents are listed in the following table.
 | no_header.txt | rows with no header line |
 | two_scales.txt | written without wr_singlescale |
 | scale_differs.txt | scale repeated as the first vector with other values |
-
-## 2. Other generators
-
-Two subfolders hold records with their own generators, which must not be
-edited by hand either. model_records holds quad sweeps for the model's
-tests, written by `python3 tests/cases/model_records/make_records.py`.
-sweep_records holds the records of the sweep measurements, written by
-`python3 tests/cases/sweep_records/make_sweep_cases.py`.
