@@ -94,7 +94,7 @@ following table.
      - Unit tests of the tau extraction (tests/test_model.py) and
        model_agreement at every corner (CI).
      - tau at 2.3 GHz is 31.7 ps (ff_cold) to 53.0 ps (ss_hot_lowrc), and
-       the model's gain is within 0.25 dB of the transistors' at every
+       the model's gain is within 0.26 dB of the transistors' at every
        corner.
    * - R6
      - A stacked cascode reference needs 1.77 V at ss_cold and its mirror

@@ -13,10 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def seconds(folder):
-    start = folder / "run.log.cmd"
-    ends = [folder / name for name in ("post.log", "run.log")]
+    # A deck bench leaves run.log, a command bench command.log.
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd")]
+    start = next((path for path in starts if path.exists()), None)
+    ends = [folder / name for name in ("post.log", "run.log", "command.log")]
     end = next((path for path in ends if path.exists()), None)
-    if not start.exists() or end is None:
+    if start is None or end is None:
         raise SystemExit(f"{folder}: no complete run")
     return end.stat().st_mtime - start.stat().st_mtime
 

@@ -1,0 +1,372 @@
+=====================
+dome-ladder datasheet
+=====================
+
+1. Description
+==============
+
+dome-ladder is a wideband, inductorless, double-balanced downconversion
+mixer for SKY130 at 1.8 V. It is the transconductance-tuning (TCT) ladder
+mixer of *A Power Efficient Multiband CMOS Ladder Mixer with Enhanced
+Linearity for 5G New Radio (NR) receiver system* (Section II), ported from
+180 nm and 1.2 V to the kit's 1.8 V devices. An NMOS RF source-coupled pair
+sits on a sub-tail transistor whose current is 20 times the current into
+pin iref, and that current sets the pair's overdrive and with it the
+linearity. An NMOS quad commutates the pair's current into poly loads. It
+is driven by a self-biased CMOS LO buffer that is AC-coupled to the quad
+gates. An IF pair, degenerated and loaded by like poly resistors, drives
+the 1 kohm and 0.5 pF differential IF load. The mixer uses nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1 alone.
+
+The blocks and the nets between them are shown below.
+
+::
+
+          iref
+           |
+      +---------+ vtail vgrf vglo vgif
+      | dl_bias |-----------------------------------+
+      +---------+                                   |
+ rfp o--+-------------+ gp,gn  +--------------------+---------+
+ rfn o--| dl_rf_input |------->| dl_core (drawn)              |--o ifp
+        +-------------+        |  sub-tail, RF pair, quad,    |--o ifn
+ lop o--+--------------+lbp,lbn|  IF pair                     |
+ lon o--| dl_lo_buffer |------>|                              |
+        +--------------+       +------------------------------+
+                         qp,qn, igp,ign, ifp,ifn, isp,isn |
+                               +-----------------------------+
+                               | dl_loads                    |
+                               +-----------------------------+
+
+2. Pins
+=======
+
+The pins of the top cell dome_ladder are listed in the following table.
+
+=========  =========  ===========================================================
+Pin        Direction  Description
+=========  =========  ===========================================================
+vdd, vss   supply     1.62 to 1.98 V
+rfp, rfn   input      RF, terminated in 50 ohm a side to vss, AC-coupled inside
+lop, lon   input      LO, AC-coupled inside, no termination
+ifp, ifn   output     IF, for 1 kohm in parallel with 0.5 pF, differential
+iref       input      Reference current into the pin, 100 uA, sets the sub-tail
+=========  =========  ===========================================================
+
+3. Operating conditions
+=======================
+
+The conditions under which every figure below holds are listed in the
+following table.
+
+====================  ==========================================================
+Condition             Value
+====================  ==========================================================
+Supply                1.62 to 1.98 V
+Temperature           -40 to 85 C
+RF source             50 ohm a side, differential, 1 to 3 GHz
+LO source             50 ohm a side, differential, 0 dBm available, 100 MHz below the RF
+IF load               1 kohm in parallel with 0.5 pF, differential
+iref                  100 uA (sub-tail 2.0 mA)
+====================  ==========================================================
+
+The five sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+high resistors and capacitors), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc
+(1.62 V, 85 C, low) and ff_cold (1.98 V, -40 C, low). Five crossings of
+the same ranges are run outside CI (sweeps/sweeps.toml).
+
+4. Specification
+================
+
+Every row of the specification, its limit and its figure at each corner
+are listed in the following table, generated from the whole sign-off run
+named in its first line. A row that binds at the typical corner alone has
+no figure at the other corners. For a row with mismatch samples the worst
+sample is given. Source says where the figure comes from: "core extracted"
+is the whole mixer with dl_core simulated from its extracted layout and the
+other cells from their schematics with estimated wire loads, "extracted
+core" is the core configuration with the other cells as schematics, and
+"model" is the behavioural model of section 9. Sign-off's own table labels
+the first kind "on the schematic", because four of the five cells are
+schematics.
+
+.. include:: tables/rows.rst
+
+The stretch row nf_dsb is unmet after three recorded attempts (section 6).
+
+5. Curves
+=========
+
+5.1 Gain against RF frequency
+-----------------------------
+
+The gain from 0.5 to 5 GHz at every corner, with the IF at 100 MHz, comes
+from ``make band`` with the core extracted. It falls by 1.34 dB or less
+over that span and stays at 7.13 dB or more (ss_hot_lowrc at 5 GHz).
+
+.. image:: plots/band.png
+   :width: 480
+
+5.2 TCT trade
+-------------
+
+The sub-tail current, 20 times iref, trades gain, linearity and power
+(``make tct-sweep``, core extracted). The stack stays saturated at ss_cold
+(pair and sub-tail Vds 50 mV or more over Vdsat, schematic operating point)
+from 24.7 to 170.9 uA of iref. The points of the trade are listed in the
+following table, with the default setting in the fourth column.
+
+=====================  ======  ======  ======  ======  ======  ======  ======
+iref (uA)              25      50      75      100     125     150     165
+=====================  ======  ======  ======  ======  ======  ======  ======
+Gain, tt (dB)          0.40    6.56    9.43    11.02   11.85   11.88   10.86
+Gain, ss_cold (dB)     2.23    8.22    11.05   12.56   12.93   10.87   5.59
+IIP3, tt (dBm)         -2.16   -0.50   +1.04   +2.34   +2.77   -0.29   -2.55
+Power, tt (mW)         5.72    8.01    10.27   12.48   14.66   16.76   17.97
+=====================  ======  ======  ======  ======  ======  ======  ======
+
+IIP3 grows with the sub-tail current up to 125 uA, as the pair's overdrive
+grows, and then falls, because the switches and the IF pair leave
+saturation first (the switch margin at ss_cold is 2 mV at 165 uA). The
+default of 100 uA is the largest setting that keeps the power at tt within
+the specification's 13 mW, which is crossed near 106 uA.
+
+.. image:: plots/tct_trade.png
+   :width: 480
+
+The behavioural model's IIP3 over the same points at every corner
+(``make model-tct``) is listed in the following table, in dBm. At three
+points at the top of the trade the model bench refuses its fit, because
+the RF pair's or the IF stage's AC gain differs from its DC sweep by more
+than 5% once the stack leaves saturation. These are marked "refused", and
+the target ends with an error.
+
+==============  ======  ======  ======  ======  ======  =======  =======
+iref (uA)       25      50      75      100     125     150      165
+==============  ======  ======  ======  ======  ======  =======  =======
+tt              -1.67   -0.17   +1.44   +2.82   +1.94   -2.05    -2.61
+ss_cold         -3.01   -1.84   -0.34   -0.09   -3.42   -4.26    refused
+ss_hot          -1.57   +0.06   +1.59   +0.01   -3.22   refused  refused
+ss_hot_lowrc    +0.60   +1.87   +3.52   +4.80   +3.57   -0.17    -0.63
+ff_cold         -1.78   -0.39   +1.18   +2.71   +4.05   +5.05    +3.40
+==============  ======  ======  ======  ======  ======  =======  =======
+
+At tt the model follows the transistors' IIP3 within 0.5 dB up to 100 uA
+and reads 0.8 to 1.8 dB apart at 125 and 150 uA, where the switches'
+headroom sets the distortion. At the default setting the model's IIP3 is
+-0.09 dBm or more at every corner, against the specification's -5 dBm.
+
+5.3 LO drive
+------------
+
+The gain at 2.4 GHz, the power and the LO isolation for LO available power
+from -6 to +6 dBm (``make lo-drive``, core extracted) are listed in the
+following table. The isolation is the worst of the 10 mismatch samples of
+the lo_isolation row, against each run's own LO power, with the LO at
+0.9 GHz.
+
+=====================  ======  ======  ======  ======  ======  ======  ======
+LO power (dBm)         -6      -4      -2      0       +2      +4      +6
+=====================  ======  ======  ======  ======  ======  ======  ======
+Gain, tt (dB)          10.74   10.86   10.95   11.02   11.06   11.09   11.12
+Gain, ss_hot_lowrc     7.52    7.72    7.86    7.96    8.04    8.09    8.13
+Power, tt (mW)         13.87   13.36   12.87   12.48   12.23   12.09   12.01
+=====================  ======  ======  ======  ======  ======  ======  ======
+
+The isolation is 37.4, 40.3, 43.3, 46.3 and 49.3 dB at tt and 38.5, 41.4,
+44.4, 47.3 and 50.3 dB at ss_hot_lowrc for -6, -3, 0, +3 and +6 dBm. The
+gain stays within 1 dB of its 0 dBm value over the whole sweep at both
+corners. Note that the self-biased LO buffer draws more current with less
+drive, so the power at tt exceeds 13 mW below about -2 dBm of LO.
+
+.. image:: plots/lo_drive.png
+   :width: 480
+
+The LO input is capacitive and unterminated. Its differential impedance at
+tt (``make lo-impedance``, AC with the LO stopped) is listed in the
+following table.
+
+============  ====================  ======================
+Frequency     Series                Parallel equivalent
+============  ====================  ======================
+0.9 GHz       757 - j837 ohm        1.68 kohm and 116 fF
+2.3 GHz       284 - j587 ohm        1.50 kohm and 95.6 fF
+2.9 GHz       205 - j505 ohm        1.45 kohm and 93.3 fF
+============  ====================  ======================
+
+The swing at the quad gates rests on the open-circuit voltage of the
+specification's 50 ohm LO source. A driver of another impedance moves the
+swing, which the LO drive sweep above bounds.
+
+5.4 RF input match
+------------------
+
+The differential S11 of the RF port against 100 ohm from 0.5 to 5 GHz
+(``make s11``, AC with the LO stopped, core extracted) is plotted below.
+The worst values are listed in the following table.
+
+==============  ===================  ===================  ===========
+Corner          Worst, 0.5 to 5 GHz  Worst, 1 to 3 GHz    At 2.4 GHz
+==============  ===================  ===================  ===========
+tt              -26.0 dB (5 GHz)     -30.4 dB (3 GHz)     -32.3 dB
+ss_cold         -23.0 dB (5 GHz)     -24.9 dB (3 GHz)     -25.4 dB
+ss_hot          -21.2 dB (5 GHz)     -22.3 dB (3 GHz)     -22.6 dB
+ss_hot_lowrc    -21.6 dB (5 GHz)     -22.5 dB (3 GHz)     -22.7 dB
+ff_cold         -20.0 dB (5 GHz)     -20.6 dB (3 GHz)     -20.7 dB
+==============  ===================  ===================  ===========
+
+The spread follows the termination's resistor corner (83.5 to 114.5 ohm
+at 2.4 GHz). The top cell holds no pad or ESD capacitance, so these
+figures are those of the bare IP.
+
+.. image:: plots/s11.png
+   :width: 480
+
+The LO leaks to the RF port 82.2 dB or more below the LO's available power
+at every corner (``make lo-leak``, LO at 2.3 GHz, power into the two 50 ohm
+RF sources), and 80.5 dB or more over the 10 mismatch samples at tt
+(``make lo-leak-mismatch``).
+
+6. Noise figure
+===============
+
+ngspice has no periodic noise analysis, so the DSB noise figure is an
+estimate. The nf bench holds the quad frozen in each LO state, runs .noise
+on that linear circuit, and scales the result to the DSB reference by
+pi^2/8. The noise of the switches during commutation is left out, so the
+figure is optimistic. On the extracted core it is 13.9 dB (ss_cold) to
+16.7 dB (ss_hot_lowrc), 14.9 dB at tt, against the stretch limit of 12 dB.
+The RF pair sets about 60% of the noise factor, because the shunt 100 ohm
+termination halves the source voltage at its gates. Three attempts to
+lower it are recorded in the failure notes, and none was kept, because each
+cost IIP3 at tt.
+
+7. Power by block
+=================
+
+The supply power of each block (``make power-blocks``, core extracted, LO
+at 0 dBm and 2.3 GHz) is listed in the following table. The RF stage is the
+sub-tail's share of the core current, which also flows in the quad loads,
+and the IF stage is the rest.
+
+==============  ======  =======  ======  ============  =======
+Block (mW)      tt      ss_cold  ss_hot  ss_hot_lowrc  ff_cold
+==============  ======  =======  ======  ============  =======
+Bias and iref   0.56    0.47     0.49    0.49          0.63
+LO buffer       2.96    1.70     1.99    1.92          6.94
+RF stage        3.62    3.26     3.26    3.26          3.99
+IF stage        5.34    4.30     4.53    4.68          6.30
+Total           12.48   9.73     10.26   10.36         17.87
+==============  ======  =======  ======  ============  =======
+
+The specification bounds the power at tt alone. The LO buffer's
+self-biased inverters draw most of the rise at ff_cold.
+
+8. Area and layout
+==================
+
+The drawn core (sub-tail, RF pair, quad and IF pair) is 25.9 um by 46.7 um,
+1210 um2, from sign-off's area figure of the core configuration. The other
+cells are not drawn. An estimate of their area, the sum of their MIM
+plates, resistor bodies and transistor gates, is given in the following
+table. It leaves out diffusion, contacts, wiring and spacing, so the drawn
+cells will be larger.
+
+=============  ===========  ===========  ===========  ===========
+Cell           MIM (um2)    Poly (um2)   Gates (um2)  Sum (um2)
+=============  ===========  ===========  ===========  ===========
+dl_bias        1971         325          333          2629
+dl_rf_input    1984         116          0            2101
+dl_lo_buffer   1275         120          55           1449
+dl_loads       2180         100          0            2280
+=============  ===========  ===========  ===========  ===========
+
+With the drawn core, the estimate comes to about 9,700 um2 before wiring,
+most of it in the coupling capacitors.
+
+The layout of the core is shown below. From the bottom, its rows are the
+sub-tail, the RF pair, the quad and the IF pair, inside a substrate ring.
+The ported-design note gives the matching of each row.
+
+.. image:: plots/dl_core_layout.png
+   :width: 240
+
+9. Behavioural model
+====================
+
+9.1 Equations
+-------------
+
+The model in model/ follows the signal through the mixer. The RF pins see
+the source through the termination, and the pair's gates see the pins
+through the coupling network, both as frequency responses from an AC run.
+The pair's differential current is an odd polynomial of its differential
+gate voltage::
+
+    i_RF = g1 v + g3 v^3 + g5 v^5
+
+The quad multiplies that current by a trapezoid of +1 and -1 that commutes
+over the time tau, whose fundamental gives the finite-slope law of *A
+Wideband CMOS Down-conversion Mixer for 5G FR2 Applications* (equations 3
+and 4)::
+
+    G_sw = 4 / (pi wLO tau) sin(wLO tau / 2)
+
+which is 2/pi as tau goes to 0 and 0 at one LO period. tau is the
+commutation window over the differential gate slope at the crossing::
+
+    tau = V_window / (d(v_lbp - v_lbn)/dt at the crossing)
+
+where V_window = 2 / (d share / dv) is the window of the straight line
+with the slope of the quad's current steering at its crossing, from a DC
+sweep of the quad, and the slope comes from a transient of the LO buffer
+driving the quad. The quad current flows into the quad load's impedance,
+reaches the IF gates through the coupling network, and the IF stage is an
+odd polynomial of its gate voltage with its own roll-off::
+
+    v_IF = a1 u + a3 u^3 + a5 u^5
+
+The small-signal conversion gain is the product of the linear terms::
+
+    CG = |H_in(f_RF)| g1 G_sw |Z_L(f_IF) H_c(f_IF)| a1
+
+The LO feedthrough term commutates the pair's offset current g1 Vos to
+f_LO. The offset spread comes from the kit's matching coefficient of the
+threshold (3.356 mV um) and the pair's gate area, sigma = A sqrt(2/WL),
+and the isolation is given at 3 sigma. No mismatch samples are drawn, and
+the plain coefficient leaves out a factor of about 1.4 that the kit's
+model library adds at 0.15 um, so the term is about 3 dB optimistic. The
+noise term is the frozen-switch .noise estimate of section 6.
+
+IIP3 comes from a behavioural two-tone record at -20 dBm a tone, 2.40 and
+2.42 GHz with the LO at 2.30 GHz, read by the same IIP3 measurement as the
+transistor bench.
+
+9.2 Fitted parameters
+---------------------
+
+At each corner the model bench simulates a DC sweep of the RF pair with
+the switches frozen, a DC sweep of the quad, a transient of the LO buffer
+driving the quad, a DC sweep of the IF stage, AC runs of the input and IF
+networks and a .noise run, fits the model, and runs the whole mixer at
+2.4 GHz for the gain it is held against. The fitted parameters and figures
+of the run named in the first line are listed in the following table.
+
+.. include:: tables/model.rst
+
+The model agrees with the transistors within 0.26 dB at every corner
+(model_agreement), and its IIP3 is -0.09 dBm or more (iip3_model). Through
+the model, IIP3 at tt falls from +2.90 dBm with -30 dBm tones to +2.34 dBm
+with -10 dBm tones, and across 1 to 3 GHz it moves by 0.6 dB or less at
+each corner (``make model-sweeps``). The two-tone sweep at tt and ss_cold
+is plotted below.
+
+.. image:: plots/two_tone.png
+   :width: 480
+
+10. Open items
+==============
+
+Every item still open is listed in signoff/pending, which CI prints. At
+this release they are the noise-figure stretch row, unmet after three
+attempts (section 6), and the quadrature version, which is later work.

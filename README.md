@@ -50,11 +50,13 @@ The pins of the top cell are listed in the following table.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/dome_ladder.toml`
-that `.ci/run` made on a clean clone on 2026-12-23, at commit 9848fa4. In
-that run dl_core is simulated from the netlist extracted from its layout
-(capacitance only), and the other four cells from their schematics with the
-top cell's estimated wire loads. Each figure names its bench and the corner
-of its worst value. The limits are the specification's.
+that `.ci/run` made on a clean clone on 2026-12-23, at commit 083b394,
+which ended in SIGNOFF PASS for both configurations. In that run dl_core is
+simulated from the netlist extracted from its layout (capacitance only),
+and the other four cells from their schematics with the top cell's
+estimated wire loads. Each figure names its bench and the corner of its
+worst value. The limits are the specification's. The datasheet
+(doc/datasheet.rst) gives every figure at every corner.
 
 | Figure | Limit | Result | Netlist | Bench, corner |
 |---|---|---|---|---|
@@ -69,15 +71,18 @@ of its worst value. The limits are the specification's.
 | Start-up settling | 1000 ns or less | 253 ns | core extracted | startup, ss_cold |
 | DSB noise figure, estimate (stretch) | 12 dB or less | 16.7 dB, unmet | core extracted | nf, ss_hot_lowrc |
 | IIP3, typical (stretch) | +2 dBm or more | +2.34 dBm | core extracted | iip3, tt |
-| IIP3 from the model | -5 dBm or more | not built | none | none |
-| Model against transistors | within 1 dB | not built | none | none |
+| IIP3 from the model | -5 dBm or more | -0.09 dBm | model | model, ss_cold |
+| Model against transistors | within 1 dB | -0.25 dB | model against core extracted | model, ff_cold |
 
 The same CI run of `signoff run signoff/dome_ladder_core.toml` passes DRC,
 LVS and extraction of the drawn core, gives 7.96 dB (ss_hot_lowrc) to
 12.56 dB (ss_cold) of gain at 2.4 GHz on the extracted core against the
 specification's 6 dB (row cg_2g4_core), and reports an area of 1210 um2.
-Its planted layout fault (two quad gate drops swapped) is caught, and so is
-the circuit fault of the whole mixer.
+Its planted layout fault (two quad gate drops swapped) is caught, and so
+are the two circuit faults of the whole mixer: the quad miswired in the
+schematic and the layout script (cg_tt, -59.9 dB), and the RF termination
+drawn at a tenth of its width (iip3_model, -5.24 dBm at ss_cold). The
+second misses its row by only 0.24 dB.
 
 The layout of the core, from `doc/plots/layout_plot.py`, is shown below.
 From the bottom, the rows are the sub-tail, the RF pair, the quad and the
@@ -141,25 +146,25 @@ and the tables of the datasheet from a whole sign-off run with
 ## 5. Run times
 
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
-2026-12-23 at commit 9848fa4, from `python3 doc/run_times.py`, are listed in
-the following table. The spec check of the whole mixer took 550 s of wall
-time on 8 cores, its planted fault 161 s, the core configuration 75 s for
-its spec check and 79 s for its fault, and the whole of `.ci/run` 14 min
-47 s. The extracted core holds every finger as its own device, which makes
-each transient about ten times slower than on the schematic. Other jobs
-shared the machine during the last minutes of the run.
+2026-12-23 at commit 083b394, from `python3 doc/run_times.py`, are listed in
+the following table. The spec check of the whole mixer took 638 s of wall
+time on 8 cores, its two planted faults 264 s, the core configuration 76 s
+for its spec check and 72 s for its fault, and the whole of `.ci/run` 17 min
+50 s. The extracted core holds every finger as its own device, which makes
+each transient about ten times slower than on the schematic.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 137 | 670 |
-| iip3 | 1 | 87 | 87 |
-| lo_ft | 50 | 85 | 3262 |
-| lo_loop | 5 | 4 | 20 |
-| nf | 5 | 9 | 42 |
-| power | 1 | 72 | 72 |
-| startup | 5 | 5 | 24 |
-| cg_2g4 (core configuration) | 5 | 74 | 349 |
-| all | | | 4525 |
+| cg | 5 | 204 | 989 |
+| iip3 | 1 | 133 | 133 |
+| lo_ft | 50 | 71 | 2858 |
+| lo_loop | 5 | 5 | 18 |
+| model | 5 | 195 | 780 |
+| nf | 5 | 9 | 41 |
+| power | 1 | 57 | 57 |
+| startup | 5 | 4 | 18 |
+| cg_2g4 (core configuration) | 5 | 74 | 338 |
+| all | | | 5232 |
 
 ## 6. Contents
 
