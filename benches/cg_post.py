@@ -112,21 +112,22 @@ def main():
         figures[f"cg_{band}_db"] = gain_db(record, f_rf)
         figures[f"quad_gain_{band}_db"] = gain_db(record, f_rf,
                                                   ("xdut.qp", "xdut.qn"))
-        values = {f"{group}_vds_min": vds_min(record, group)
+        # Each figure with the pick that makes its worst over the bands
+        values = {f"{group}_vds_min": (min, vds_min(record, group))
                   for group in CORE}
-        values["core_vmax"] = -terminal_max(record, core_devices)
-        values["lo_buffer_vmax"] = -terminal_max(record, LO_BUFFER.values())
+        values["core_vmax"] = (max, terminal_max(record, core_devices))
+        values["lo_buffer_vmax"] = (max, terminal_max(record, LO_BUFFER.values()))
         if saturation_folder is not None:
             saturation = read_record(saturation_folder / f"cg_{band}.data")
             for group in CORE:
-                values[f"{group}_margin"] = margin(record, saturation, group)
-        for name, value in values.items():
-            worst[name] = min(worst.get(name, np.inf), value)
+                values[f"{group}_margin"] = (min, margin(record, saturation, group))
+        for name, (pick, value) in values.items():
+            worst[name] = pick(worst[name], value) if name in worst else value
 
     figures["flat_1g0_db"] = figures["cg_1g0_db"] - figures["cg_2g4_db"]
     figures["flat_3g0_db"] = figures["cg_3g0_db"] - figures["cg_2g4_db"]
     for name, value in worst.items():
-        figures[f"{name}_v"] = -value if name.endswith("vmax") else value
+        figures[f"{name}_v"] = value
     print_figures(figures)
 
 

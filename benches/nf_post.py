@@ -97,16 +97,27 @@ def state(path, after):
     return factor, output, source[intermediate], gain, after[intermediate]
 
 
+def estimate(folder, stem):
+    """Noise factor, output and source densities, gain and the noise after
+    the quad, averaged over the two LO states of the records STEM_*.data."""
+    after = downstream(folder / f"{stem}_off.data")
+    results = [state(folder / f"{stem}_{name}.data", after) for name in STATES]
+    return tuple(np.mean(values) for values in zip(*results))
+
+
+def dsb_db(factor):
+    """DSB noise figure of a frozen-state noise factor."""
+    return 10 * math.log10(factor * math.pi**2 / 8)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    after = downstream(folder / "nf_off.data")
-    results = [state(folder / f"nf_{name}.data", after) for name in STATES]
-    factor, output, source, gain, after = (np.mean(values) for values in zip(*results))
+    factor, output, source, gain, after = estimate(folder, "nf")
 
     reference = 8 / math.pi**2 * source
     print("* estimate: frozen switches, commutation noise left out")
     print_figures({
-        "nf_dsb_db":             10 * math.log10(factor * math.pi**2 / 8),
+        "nf_dsb_db":             dsb_db(factor),
         "nf_frozen_db":          10 * math.log10(factor),
         "output_noise_nv":       math.sqrt(output) * 1e9,
         "after_quad_nv":         math.sqrt(after) * 1e9,

@@ -20,8 +20,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np
 
+import cg_post
 import nf_post
-from measure import MeasureError, conversion_gain_db, print_figures, read_record
+from measure import MeasureError, print_figures, read_record
 from model import stages
 from model.mixer import Mixer, Response, available_dbm, gain_db, two_tone
 
@@ -265,11 +266,8 @@ def lo_isolation(mixer, offset, f_lo):
 
 def noise(folder, lo_peak):
     run_deck(folder, "model_noise", lo_peak=f"{lo_peak:.6g}")
-    after = nf_post.downstream(folder / "model_noise_off.data")
-    results = [nf_post.state(folder / f"model_noise_{name}.data", after)
-               for name in ("high", "low")]
-    factor, output, *_ = (np.mean(values) for values in zip(*results))
-    return 10 * math.log10(factor * math.pi**2 / 8), math.sqrt(output)
+    factor, output, *_ = nf_post.estimate(folder, "model_noise")
+    return nf_post.dsb_db(factor), math.sqrt(output)
 
 
 # ----------------------------------------------------------------------------
@@ -340,8 +338,7 @@ def main():
     # Transistor reference
     run_deck(folder, "model_mixer")
     reference = read_record(folder / "model_mixer.data").transient()
-    figures["cg_transistor_db"] = conversion_gain_db(
-        reference, "rfp", "rfn", "ifp", "ifn", F_RF, F_IF, 50e-9, 10e-9)
+    figures["cg_transistor_db"] = cg_post.gain_db(reference, F_RF)
     figures["cg_error_db"] = figures["cg_model_db"] - figures["cg_transistor_db"]
 
     if sweeping:
