@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* fixture_iq.spice  sources and IF loads around the quadrature mixer
+* ----------------------------------------------------------------------------
+* The deck sets a_rf, f_rf, a_rf2, f_rf2, a_lo, f_lo, ramp and t_ramp.
+* Amplitudes are the open-circuit peak of each 50 ohm source. The Q LO
+* lags the I LO by 90 degrees.
+
+.include ../cells/dome_ladder_iq.spice
+
+* Supply and reference current
+* ramp = 1 starts both from zero, ramp = 0 holds them steady.
+.param iref_dc=100u
+Vdd   vdd  0    PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+Iref  vdd  iref PWL(0 {iref_dc*(1-ramp)} {t_ramp} {iref_dc})
+
+* RF, two antiphase 50 ohm sources with a second tone each
+Vrfp  rfsp  0     DC 0 AC 0.5     SIN(0 {a_rf}  {f_rf}  0 0 0)
+Vrfp2 rfsp2 rfsp  DC 0            SIN(0 {a_rf2} {f_rf2} 0 0 0)
+Rrfp  rfsp2 rfp   50
+Vrfn  rfsn  0     DC 0 AC 0.5 180 SIN(0 {a_rf}  {f_rf}  0 0 180)
+Vrfn2 rfsn2 rfsn  DC 0            SIN(0 {a_rf2} {f_rf2} 0 0 180)
+Rrfn  rfsn2 rfn   50
+
+* LO, I and Q, each two antiphase 50 ohm sources
+Vloip loisp 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 0)
+Rloip loisp loip  50
+Vloin loisn 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 180)
+Rloin loisn loin  50
+Vloqp loqsp 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 -90)
+Rloqp loqsp loqp  50
+Vloqn loqsn 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 90)
+Rloqn loqsn loqn  50
+
+* IF loads
+Rloadi ifip ifin 1k
+Cloadi ifip ifin 0.5p
+Rloadq ifqp ifqn 1k
+Cloadq ifqp ifqn 0.5p
+
+Xdut  vdd 0 rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref dome_ladder_iq
