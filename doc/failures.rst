@@ -221,33 +221,38 @@ which takes more gain ahead of the IF stage and costs IIP3.
 3.4 Noise figure stretch, attempts 1 to 3
 -----------------------------------------
 
-Each attempt was made in a copy of the tree and run on the extracted core.
-An attempt is kept only if no binding figure loses margin. The figures
-against the design as it stands are listed in the following table.
+Each attempt is a patch in sweeps/attempts that ``make nf-attempts``
+applies to a copy of the committed tree. The copy's layout is rebuilt, and
+nf, cg and iip3 run there on the extracted core at tt, ss_cold and
+ss_hot_lowrc. The records are sweeps/results/nf_attempt_1.txt to
+nf_attempt_3.txt, and the locked nf_dsb row names them. An attempt is kept
+only if no binding figure loses margin. The figures of the records from the
+run of 2026-12-23 are listed in the following table against the design's
+own from the clean-clone CI run at commit 083b394.
 
 =========================  ==========  =============  =============  =============
 Figure                     Design      Attempt 1      Attempt 2      Attempt 3
 =========================  ==========  =============  =============  =============
 Change                     none        RF pair 60/    IF gate-bias   Quad loads
-                                       0.15           18 kohm        594 ohm
-nf, tt (dB)                14.90       13.48          14.69          14.78
-nf, ss_cold (dB)           13.86       12.36          13.71          13.78
-nf, ss_hot_lowrc (dB)      16.70       14.91          16.37          16.53
-cg, ss_hot_lowrc (dB)      7.96        10.94          8.52           8.61
-IIP3, tt (dBm)             +2.34       -0.49          +2.04          +2.09
-Power, tt (mW)             12.48       12.60          not run        not run
-Start-up, worst (ns)       253         305            385            253
-LO isolation, ff_cold      40.3        45.8           not run        40.2
+                                       0.15, nf 20    18 kohm        594 ohm
+nf, tt (dB)                14.90       13.45          14.69          14.78
+nf, ss_cold (dB)           13.86       12.42          13.71          13.78
+nf, ss_hot_lowrc (dB)      16.70       15.10          16.38          16.53
+cg, ss_hot_lowrc (dB)      7.96        10.56          8.52           8.62
+IIP3, tt (dBm)             +2.34       -0.60          +2.04          +2.08
+IIP3, ss_cold (dBm)        not run     -3.02          -0.34          -0.46
 =========================  ==========  =============  =============  =============
 
-Attempt 1 doubles the RF pair's width at the same current (schematic and
-layout script, DRC, LVS and cg_2g4_core passed in the copy, 1288 um2), which
-lowers its overdrive and costs 2.8 dB of IIP3, as the TCT equations of the
-ported-design note predict. Attempt 2 raises the IF gate-bias resistors,
-which loaded the IF coupling; the IF stage is driven harder and the
-coupling settles more slowly. Attempt 3 raises the quad loads to the
-0.95 V quad-drain bound at ss_cold. None is kept, because each costs IIP3
-at tt, and 1 and 2 also slow the start-up. The best figure reached is
-14.91 dB at ss_hot_lowrc (attempt 1). Not run: lo_loop for every attempt
-(none touches the LO path), power for attempts 2 and 3 (no DC change),
-lo_ft for attempt 2, and cg at the other corners for attempts 2 and 3.
+Attempt 1 doubles the RF pair's width at the same current, in the schematic
+and the layout script alike. It lowers the pair's overdrive and costs
+2.9 dB of IIP3 at tt, as the TCT equations of the ported-design note
+predict, and its IIP3 at ss_cold falls below the -2 dBm that the tt row
+holds. Attempt 2 raises the IF gate-bias resistors, which loaded the IF
+coupling, so the IF stage is driven harder and the coupling settles more
+slowly. Attempt 3 raises the quad loads to the 0.95 V quad-drain bound at
+ss_cold. None is kept, because each costs IIP3 at tt. The best figure
+reached is 15.10 dB at ss_hot_lowrc (attempt 1), against the 12 dB of the
+stretch row. Earlier scratch runs of these changes (attempt 1 with another
+finger count) also slowed the start-up, to 305 and 385 ns against 253 ns
+for attempts 1 and 2. The records do not hold start-up, power, lo_loop or
+lo_ft.
