@@ -7,20 +7,27 @@ iq_trial bench
 .param ramp=0 t_ramp=100n
 .include ../benches/fixture_iq.spice
 
-.save v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270) v(xdut.vglo)
-.save v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn)
+* Phases, stack and IF
+.save v(vdd) v(xdut.vglo) v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270)
+.save v(xdut.xcore.sp) v(xdut.xcore.sn)
 .save v(xdut.qip) v(xdut.qin) v(xdut.qqp) v(xdut.qqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
+
+* LO chain nodes for the terminal voltages
+.save v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn)
+.save v(xdut.xlo.inip) v(xdut.xlo.inin) v(xdut.xlo.inqp) v(xdut.xlo.inqn)
+.save v(xdut.xph.o0) v(xdut.xph.o90) v(xdut.xph.o180) v(xdut.xph.o270)
+.save v(xdut.xph.p0) v(xdut.xph.p90) v(xdut.xph.p180) v(xdut.xph.p270)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p 60n 0 2p
-wrdata iq_trial.data v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270) v(xdut.vglo) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn) v(xdut.qip) v(xdut.qin) v(xdut.qqp) v(xdut.qqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-meas tran sp_min min v(xdut.xcore.sp) from=50n to=60n
-meas tran sn_min min v(xdut.xcore.sn) from=50n to=60n
-meas tran g0_max max v(xdut.g0) from=50n to=60n
-meas tran g0_min min v(xdut.g0) from=50n to=60n
-meas tran vglo_v avg v(xdut.vglo) from=50n to=60n
+wrdata iq_trial.data v(vdd) v(xdut.vglo) v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270)
++ v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.qip) v(xdut.qin) v(xdut.qqp) v(xdut.qqn)
++ v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.xip) v(xdut.xin) v(xdut.xqp) v(xdut.xqn)
++ v(xdut.xlo.inip) v(xdut.xlo.inin) v(xdut.xlo.inqp) v(xdut.xlo.inqn)
++ v(xdut.xph.o0) v(xdut.xph.o90) v(xdut.xph.o180) v(xdut.xph.o270)
++ v(xdut.xph.p0) v(xdut.xph.p90) v(xdut.xph.p180) v(xdut.xph.p270)
 .endc
 
 .end

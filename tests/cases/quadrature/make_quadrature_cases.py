@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# make_quadrature_cases.py  writes the I and Q records of the quadrature tests
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from make_cases import cosine, grid, wrdata  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------------------
+
+# The records cover the IF window of benches/iq_irr.sp, so its post script
+# reads them as they are.
+SPAN      = 12e-9
+OFFSET    = 48e-9
+STEP      = 20e-12
+
+F_IF      = 100e6
+F_LO      = 2.9e9
+IF_DIFF   = 0.2
+IF_PHASE  = 0.7
+LO_LEAK   = 2e-3
+COMMON    = 1.1
+IF_COMMON = 0.03
+
+# Gain error in dB, phase error in degrees and wanted sideband of each
+# record. Q leads I at the IF for sideband -1 and lags it for +1.
+ERRORS = {
+    "iq_gain_up_phase_up.txt":     (0.3,  2.0,  -1),
+    "iq_gain_down_phase_up.txt":   (-0.2, 3.5,  -1),
+    "iq_gain_up_phase_down.txt":   (0.5,  -1.5, -1),
+    "iq_gain_down_phase_down.txt": (-0.8, -4.0, -1),
+    "iq_gain_large.txt":           (2.0,  0.5,  -1),
+    "iq_phase_large.txt":          (0.5,  2.0,  -1),
+    "iq_upper_sideband.txt":       (0.4,  -2.5, 1),
+}
+
+
+def image_rejection_db(gain_db, phase_deg):
+    """Image rejection of a gain ratio and a phase error, in dB."""
+    ratio = 10 ** (gain_db / 20)
+    cross = 2 * ratio * math.cos(math.radians(phase_deg))
+    return 10 * math.log10((1 + cross + ratio**2) / (1 - cross + ratio**2))
+
+
+def times():
+    return np.array([float(f"{time:.8e}") for time in OFFSET + grid(SPAN, STEP)])
+
+
+def paths(gain_db, phase_deg, wanted):
+    """Differential I and Q outputs with a small LO leak on each."""
+    time = times()
+    lead = math.radians(-wanted * 90.0 + phase_deg)
+    i_path = cosine(time, IF_DIFF, F_IF, IF_PHASE) + cosine(time, LO_LEAK, F_LO, 0.4)
+    q_path = (cosine(time, IF_DIFF * 10 ** (gain_db / 20), F_IF, IF_PHASE + lead)
+              + cosine(time, LO_LEAK, F_LO, -1.2))
+    return time, i_path, q_path
+
+
+def outputs(time, i_path, q_path):
+    """Pins of both outputs around a common mode with its own IF ripple."""
+    common = COMMON + cosine(time, IF_COMMON, F_IF, -0.3)
+    return wrdata({"time": time,
+                   "v(ifip)": common + i_path / 2, "v(ifin)": common - i_path / 2,
+                   "v(ifqp)": common + q_path / 2, "v(ifqn)": common - q_path / 2})
+
+
+def record(gain_db, phase_deg, wanted):
+    return outputs(*paths(gain_db, phase_deg, wanted))
+
+
+# ----------------------------------------------------------------------------
+# Faulty records
+# ----------------------------------------------------------------------------
+
+def faults():
+    time, i_path, q_path = paths(0.3, 2.0, -1)
+    good = outputs(time, i_path, q_path)
+    rows = good.splitlines(keepends=True)
+    cut = rows[-1].split()
+    second = rows[2].split()[0]
+    return {
+        "iq_swapped.txt": (
+            "iq_gain_up_phase_up with the I and Q pins swapped",
+            outputs(time, q_path, i_path)),
+        "iq_q_common.txt": (
+            "iq_gain_up_phase_up with both Q pins on the common mode",
+            outputs(time, i_path, 0 * q_path)),
+        "iq_truncated.txt": (
+            "last row cut inside its third column",
+            "".join(rows[:-1]) + " " + "  ".join(cut[:2]) + "  " + cut[2][:5]),
+        "iq_garbled.txt": (
+            "a letter inside a number of row 300",
+            "".join(rows[:300] + [rows[300].replace("e", "x", 2)] + rows[301:])),
+        "iq_nan.txt": (
+            "a NaN as the C library prints it in row 200",
+            "".join(rows[:200] + [rows[200].replace(" " + rows[200].split()[3], " -nan", 1)]
+                    + rows[201:])),
+        "iq_non_increasing.txt": (
+            "the third time point repeats the second",
+            "".join(rows[:3] + [rows[3].replace(rows[3].split()[0], second, 1)]
+                    + rows[4:])),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Case list
+# ----------------------------------------------------------------------------
+
+def build_cases():
+    """File names and texts of every case, README.md included."""
+    cases = {}
+    for name, (gain_db, phase_deg, wanted) in ERRORS.items():
+        side = "Q leads I" if wanted < 0 else "Q lags I"
+        cases[name] = (f"gain error {gain_db:+.1f} dB, phase error {phase_deg:+.1f} deg, "
+                       f"{side}", record(gain_db, phase_deg, wanted))
+    cases.update(faults())
+
+    rows = [f"| {name} | {about} |" for name, (about, _) in cases.items()]
+    readme = "\n".join([
+        "# Quadrature test records",
+        "",
+        "The records in this folder are generated by make_quadrature_cases.py and",
+        "must not be edited by hand. Run",
+        "`python3 tests/cases/quadrature/make_quadrature_cases.py` to write them",
+        "again.",
+        "",
+        "Each record holds the differential I and Q outputs (ifip, ifin, ifqp,",
+        f"ifqn) from {OFFSET * 1e9:.0f} to {(OFFSET + SPAN) * 1e9:.0f} ns, with "
+        f"an IF tone of {IF_DIFF:.1f} V at {F_IF / 1e6:.0f} MHz",
+        f"on I and a leak of {LO_LEAK * 1e3:.0f} mV at {F_LO / 1e9:.1f} GHz "
+        f"on both.",
+        "",
+        "## 1. Records",
+        "",
+        "The records and their contents are listed in the following table.",
+        "",
+        "| File | Content |",
+        "| --- | --- |",
+        *rows,
+        "",
+    ])
+    texts = {name: text for name, (_, text) in cases.items()}
+    texts["README.md"] = readme
+    return texts
+
+
+def main():
+    for name, text in build_cases().items():
+        (HERE / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
