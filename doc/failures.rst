@@ -162,6 +162,49 @@ comes from its generator counted the byte-code cache that Python writes
 there when the generator is imported without PYTHONDONTWRITEBYTECODE. The
 README is generated again, and the check passes over __pycache__.
 
+2.9 Attempt copies picked up unfinished work
+--------------------------------------------
+
+The first ``make nf-attempts`` copied the files that git tracks from the
+work tree, which then held an unfinished import of the quadrature
+measurement, so every post script of the copy stopped with
+ModuleNotFoundError. The copy is now made with ``git archive HEAD``. The
+target also read the exit status of ``signoff sim``, which is non-zero when
+an attempt misses a row (iip3_tt at ss_cold for attempt 1), so it now
+checks that the log holds every bench's figures at every corner instead.
+
+2.10 The model fault passed by a fraction of a dB
+-------------------------------------------------
+
+termination_narrow gives -5.24 dBm of model IIP3 at ss_cold against the
+-5 dBm row, so a small gain in IIP3 at that corner would let it pass unseen.
+Slips that move the model's IIP3 were tried in copies of the tree with the
+model bench at ss_cold, and none missed the row by 2 dB. The results are
+listed in the following table.
+
+==============================================  ===============  ===============
+Slip in the copy                                IIP3 (dBm)       Model gain (dB)
+==============================================  ===============  ===============
+vgrf divider resistor at a tenth of its length  +0.91            9.41
+IF degeneration, four units in parallel         -4.50            15.10
+Sub-tail reference unit 4 times wide            -2.83            3.85
+Sub-tail reference unit 10 times wide           -3.02            1.94
+IF loads of seven units for five               -3.99            13.05
+IF degeneration, six units in parallel          -2.75            14.16
+RF pair 3 times wide                            -4.56            16.16
+RF pair 5 times wide                            -5.17            16.84
+==============================================  ===============  ===============
+
+The IF stage sets most of the IM3, and each slip that drove it harder also
+moved its bias or cost gain ahead of it, so the IIP3 moved by 5.1 dB at
+most. With the RF pair 10 times wide, and with six degeneration units at
+ss_hot, the model refused its fit because the AC and DC gains differed by
+9 and 12%. The fault added instead joins the IF sources in the top cell
+(if_sources_joined). The model's block decks wire dl_core and dl_loads
+themselves, so the model keeps its gain while the transistors gain about
+5 dB, and model_agreement reads -5.00 dB at ss_cold and -4.46 dB at tt in
+the copy. termination_narrow is kept as well.
+
 3. Attempts at missed limits
 ============================
 
