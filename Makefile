@@ -75,7 +75,9 @@ signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 pending:
