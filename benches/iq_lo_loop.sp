@@ -30,14 +30,14 @@ Cwire_xip   xoip       0 5f
 Cwire_xin   xoin       0 5f
 Cwire_xqp   xoqp       0 5f
 Cwire_xqn   xoqn       0 5f
-Cwire_g0    g0         0 15f
-Cwire_g90   g90        0 15f
-Cwire_g180  g180       0 15f
-Cwire_g270  g270       0 15f
-Cwire_qip   qip        0 15f
-Cwire_qin   qin        0 15f
-Cwire_qqp   qqp        0 15f
-Cwire_qqn   qqn        0 15f
+Cwire_g0    g0         0 20f
+Cwire_g90   g90        0 20f
+Cwire_g180  g180       0 20f
+Cwire_g270  g270       0 20f
+Cwire_qip   qip        0 20f
+Cwire_qin   qin        0 20f
+Cwire_qqp   qqp        0 20f
+Cwire_qqn   qqn        0 20f
 Cwire_igip  igip       0 5f
 Cwire_igin  igin       0 5f
 Cwire_igqp  igqp       0 5f

@@ -15,23 +15,27 @@ XM1   sp   gp   tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5
 XM2   sn   gn   tail vss sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=10 ad=4.35 as=5.22  pd=32.9   ps=39.48
 
 * Switches on sp, in phase order I+, Q+, I-, Q-
-* First cut at the single quad's switch size
-XSP0  qip  g0   sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSP1  qqp  g90  sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSP2  qin  g180 sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSP3  qqn  g270 sp   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
+* Twice the single quad's width. Each switch carries the whole 1 mA of its side at the
+* top of its phase, where the gate sits 3/4 of the phase swing above vglo. The heavier
+* gate divides the AC-coupled phase down, so the conducting switch stays out of triode
+* at ss_hot, and the pole of sp and sn, with four sources on each, stays near 6 GHz there.
+XSP0  qip  g0   sp   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSP1  qqp  g90  sp   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSP2  qin  g180 sp   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSP3  qqn  g270 sp   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
 
 * Switches on sn, in phase order I-, Q-, I+, Q+
-XSN0  qin  g0   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSN1  qqn  g90  sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSN2  qip  g180 sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
-XSN3  qqp  g270 sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8   pd=34.32  ps=42.9
+XSN0  qin  g0   sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSN1  qqn  g90  sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSN2  qip  g180 sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
+XSN3  qqp  g270 sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
 
 * IF common-source pairs, I and Q
-* First cut at the single mixer's 28 fingers of the 5/0.3 replica finger
-XMIP  ifip igip isip vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-XMIN  ifin igin isin vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-XMQP  ifqp igqp isqp vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
-XMQN  ifqn igqn isqn vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
+* 24 fingers of the 5/0.3 replica finger in dl_bias over 1680/24 ohm of degeneration
+* in dl_loads_iq, so each carries 24 times the replica's 50 uA, about 1.25 mA
+XMIP  ifip igip isip vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMIN  ifin igin isin vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMQP  ifqp igqp isqp vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMQN  ifqn igqn isqn vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 .ends dl_core_iq

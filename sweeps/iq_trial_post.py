@@ -109,13 +109,15 @@ def handover_levels(time, leaving, entering, period):
     for rise in rises:
         if falls.size == 0:
             break
+
+        # A rise near an end of the record may have its fall beyond it.
+        if rise - period / 4 < time[0] or rise + period / 4 > time[-1]:
+            continue
         fall = falls[np.argmin(np.abs(falls - rise))]
         if abs(fall - rise) > period / 4:
             raise MeasureError(f"no falling edge within a quarter period of "
                                f"the rising edge at {rise:.9g} s")
         early, late = min(fall, rise) - tolerance, max(fall, rise) + tolerance
-        if early < time[0] or late > time[-1]:
-            continue
         inside = np.flatnonzero((times >= early) & (times <= late))
         if inside.size == 0:
             raise MeasureError(f"the edges at {rise:.9g} s and {fall:.9g} s "
