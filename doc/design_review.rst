@@ -11,11 +11,13 @@ cases through it by hand (headroom, range, stability and start-up at the
 worst corner, and the CPU time of the longest run) and reported nine faults,
 each with its failing case (R1 to R9). The first cut was then reviewed as at
 a design review (R10 to R14), and so was the work plan for the drawn core
-and the model (R15 to R19). The plan was changed as stated below. Results of
+and the model (R15 to R19), and the plan for the quadrature version and the
+other drawn cells (R20 to R24). The plan was changed as stated below. Results of
 R1 to R9 come from the whole ``signoff run`` of the first cut on the
 schematic netlists, or from the ``make`` target named in the table, whose
 output is kept in sweeps/results. Results of R10 to R19 come from the runs
-named in their rows.
+named in their rows. Results of R20 to R24 come from the runs of the
+quadrature version named in their rows, on its schematic netlists.
 
 2. Findings
 ===========
@@ -285,3 +287,68 @@ following table.
        all pass their rows' limits: sub-tail ratio 19.82 to 20.23, phase
        margin 79.9 deg or more, settling 244 ns or less, IIP3 +0.34 dBm or
        more.
+   * - R20
+     - At 25% duty a path's two quad loads carry a common-mode square wave
+       at 2 f_LO that the differential drain filter does not touch. The
+       quad drains would swing down to about 0.79 V at LO 0.9 GHz and
+       ss_cold, and the untailed IF pair would be cut off for part of every
+       cycle.
+     - high
+     - Each quad drain has its own 0.9 pF to vdd in dl_loads_iq, and the
+       loads are 810 ohm. iq_cg prints the quad-drain minimum and the IF
+       pair's least Vds over the LO period, and sweeps/iq_margins.sp the
+       IF pair's Vds less Vdsat.
+     - iq_cg at every corner in CI, and ``make iq-margins`` at ss_cold and
+       ss_hot.
+     - At LO 0.9 GHz and ss_cold the quad drains stay at 1.097 V or more
+       and the IF pair at 0.265 V over Vdsat (``make iq-margins``). The
+       first cut's 1080 ohm loads gave 0.923 V (failure notes, section
+       1.12).
+   * - R21
+     - The planned 20 mW power row lay below the single mixer's measured
+       blocks.
+     - high
+     - The row is 22 mW, with the IF stages at 1.25 mA a side and the LO
+       chain sized for the phase gates it drives.
+     - power_iq_tt in CI, and ``make iq-power-blocks`` at tt.
+     - 20.88 mW at tt: bias 0.56, LO inverters 4.78, phase gates 2.79, RF
+       stage 3.64 and each IF stage 4.55 mW. The LO chain first drew
+       10.1 mW (failure notes, section 1.13).
+   * - R22
+     - DC-coupled phases would cross near the threshold and pull sp and sn
+       below zero at every handover, and a stopped LO would leave the
+       gates undefined.
+     - high
+     - The phases are AC-coupled to the switch gates and biased from vglo
+       through 24 kohm. The phase trial at ss_cold and LO 2.9 GHz chose
+       CMOS NOR gates (failure notes, section 1.10).
+     - ``make iq-trial`` at ss_cold, tt and ss_hot, the operating point
+       with the LO stopped in iq_startup at every corner in CI, and the
+       conducting switch's margin in ``make iq-margins``.
+     - At ss_cold and 2.9 GHz the four phases are 23.8% wide and equal
+       within 0.01 ps, adjacent phases hand over 0.072 V above vglo, and
+       sp and sn stay at 0.636 V or more. With the LO stopped every switch
+       gate rests at vglo and sp and sn sit at 0.592 V or more. The
+       conducting switch keeps 0.072 V over Vdsat at ss_hot and 0.137 V
+       at ss_cold with the LO at 0.9 GHz, its worst frequency.
+   * - R23
+     - Drawing the other cells would leave benches reading inner nets that
+       are no longer labelled, and termination_narrow patching a schematic
+       that is no longer simulated.
+     - high
+     - Comes with the drawn cells, which are not drawn yet (signoff/pending).
+       The quadrature benches read nets of the top cell and the core's
+       tail, sp and sn, except iq_trial, iq_bias and iq_margins, which run
+       on the schematic.
+     - Not run yet.
+     - Open.
+   * - R24
+     - Two 10-sample rows of the quadrature version at five corners would
+       take the whole of CI past 60 minutes.
+     - medium
+     - irr samples tt, ss_cold and ss_hot, and lo_isolation_iq tt,
+       ss_hot_lowrc and ff_cold. ``make iq-mismatch`` runs the other two
+       corners of each and records them.
+     - The run times of the clean-clone CI run in the README.
+     - ``signoff run signoff/dome_ladder_iq.toml`` took 150 s of wall time
+       in the work tree at commit f4989bf, its fault included.

@@ -86,6 +86,79 @@ minutes at each corner against about 6 s with capacitance only. The run
 was stopped before it gave a figure. The sign-off extracts capacitance only,
 and the docs say that wire resistance is left out.
 
+1.9 Phase gates of the quadrature version unequal
+-------------------------------------------------
+
+The first trial of the four NOR phase gates, at ss_cold with the LO at
+2.9 GHz, gave two phases 65 ps wide and two 85 ps wide, and the Q path's
+quad drains sat 0.26 V below the I path's because Q took more of the
+current. In two of the gates the input whose fall starts the phase drove
+the PMOS next to the supply, whose middle node must first charge. In each
+gate that input now drives the PMOS next to the output, and the four phases
+came out 80.0 ps wide (23.2%) and equal within 0.02 ps. The trial's
+figures and the choice of CMOS phase gates are in section 1.10.
+
+1.10 Phase generator trial and choice
+-------------------------------------
+
+The plan left the phase generator to a trial at ss_cold with the LO at
+2.9 GHz, the slowest corner at the highest LO frequency: four CMOS phase
+gates, or one of two fallbacks (a sine-like quadrature drive, or series
+switch pairs). The trial deck (sweeps/iq_trial.sp) prints each phase's
+width at the switch gates, the level where adjacent phases hand over, and
+the minimum of sp and sn. On the first-cut cells the phases were 80.0 ps
+wide (23.2% of the period), adjacent phases handed over 0.118 V above
+vglo, sp and sn stayed at 0.641 V or more against the 0.5 V budget, and the
+I and Q outputs agreed within 0.1% in amplitude and 0.02 degrees in phase.
+The CMOS gates were kept. On the final cells the same bench gives 23.8% and
+0.636 V at ss_cold (``make iq-trial``).
+
+1.11 Conducting switch in triode at the top of its phase
+--------------------------------------------------------
+
+With 25% phases AC-coupled to vglo, the conducting switch's gate rises
+three quarters of the swing above vglo, and at LO 0.9 GHz, where the gate
+edges are short against the period, the swing is largest. The first cut's
+1080 ohm quad loads held the drains near 0.98 V at ss_hot, and the switch's
+Vds less Vdsat fell to -0.13 V at ss_hot and -0.08 V at ss_cold
+(sweeps/iq_margins.sp). The loads are now 810 ohm with 0.9 pF from each
+drain to vdd, and the switches 64 um, whose gates divide the coupled phase
+down. Later 115 fF phase couplings raised the phase top to 2.035 V at
+ss_hot and brought the margin back to -0.078 V. With 60 fF couplings the
+margin is 0.072 V at ss_hot and 0.137 V at ss_cold, at LO 0.9 GHz.
+
+1.12 Quad drains below budget at LO 0.9 GHz
+-------------------------------------------
+
+The 2 f_LO common-mode current of a path rode on a 0.6 V mean drop across
+the first cut's 1080 ohm loads and took the quad drains down to 0.923 V at
+ss_cold, against 0.95 V. The 810 ohm loads and 0.9 pF to vdd raised the
+minimum to 1.096 V, and the IF pair keeps 0.260 V over Vdsat there.
+
+1.13 LO chain over its power share
+----------------------------------
+
+With the 64 um switches the phase gates first got 115 fF couplings to keep
+the swing, and the LO chain drew 10.1 mW, so the mixer took 23.42 mW at tt
+against the 22 mW row. The couplings are now about 60 fF, the phase gates
+30 and 6 um and the inverters 92 and 20 um. The LO chain draws 7.58 mW and
+the mixer 20.88 mW at tt (iq_power_blocks and iq_power). The gate swing at
+ss_cold and 2.9 GHz fell to 0.370 V, and sp and sn to 0.636 V, still above
+0.5 V. The lowest gain fell from 8.17 to 7.63 dB (ss_hot_lowrc).
+
+1.14 Phase gate output above the supply at ff_cold
+--------------------------------------------------
+
+When the outer input of a NOR gate rises at the end of a phase, it couples
+through the outer PMOS's gate overlap into the middle node and the output,
+which rise 20 to 45 mV above vdd. The largest voltage across two terminals
+of an LO chain device is 2.005 V at ff_cold (LO 0.9 GHz) against the
+1.98 V budget of the single mixer's devices. A smaller gate, a larger inner
+PMOS, a capacitor on the middle node and a buffer stage were tried, and each
+stayed above 1.98 V or cost swing at ss_cold. A buffer stage after the gates
+drew 7.8 to 9.3 mW of crowbar current from its slow inputs. The item stays
+on signoff/pending.
+
 2. Bench failures
 =================
 
@@ -204,6 +277,36 @@ ss_hot, the model refused its fit because the AC and DC gains differed by
 themselves, so the model keeps its gain while the transistors gain about
 5 dB, and model_agreement reads -5.00 dB at ss_cold and -4.46 dB at tt in
 the copy. termination_narrow is kept as well.
+
+2.11 Handover read between idle phases
+--------------------------------------
+
+The trial's first post script took every crossing of two adjacent phases
+and reported a handover 0.197 V below vglo at 0.9 GHz, where the idle
+phases sit at nearly the same level and cross on small ripples. Each rising
+edge is now paired with the nearest falling edge of the phase before it,
+and only their crossing counts. A rise within a quarter period of the end
+of the record is passed over, because its falling partner may lie beyond
+it (the script stopped at tt otherwise).
+
+2.12 Switch source pole read low in triode
+------------------------------------------
+
+The switch source pole, estimated from the RF current that reaches the
+four switch channels against the pair's channel current at 3 GHz, read
+4.5 GHz at ss_hot on the first cut. A switch in triode shows a low source
+conductance. With the switches saturated the 64 um switches give 5.7 to
+6.6 GHz.
+
+2.13 Runs read mixed cell versions
+----------------------------------
+
+While the LO and core cells were sized side by side, one five-corner run
+simulated the old LO cells at some corners and the new ones at others. The
+netlists that signoff copies into each run folder showed it, and every
+final run was repeated on one version. The bench iq_lo_loop, whose deck
+copies the top cell's wiring, was also left with the first cut's 15 fF
+phase and drain wire loads and now has the top cell's 20 fF.
 
 3. Attempts at missed limits
 ============================

@@ -99,7 +99,79 @@ at 7.13 dB or more up to 5 GHz at every corner.
 Everything not yet met or built is listed in signoff/pending, which CI
 prints.
 
-## 3. Tools
+## 3. Quadrature version
+
+dome_ladder_iq is a second top cell beside dome_ladder, which it leaves
+unchanged. One RF stage (dl_rf_input, the sub-tail and the RF pair, at the
+same 2 mA) feeds two switching quads, I and Q, from the pair's two drains.
+The LO comes as two differential sines in quadrature, Q lagging I by
+90 degrees. Two self-biased inverter pairs (dl_lo_iq) square them, and four
+CMOS NOR gates (dl_lo_phases) make 25% phases that are AC-coupled to the
+switch gates and biased from vglo, so that one switch on each side
+conducts in each quarter of the LO period and a stopped LO leaves every
+switch gate at vglo. Each path has its own quad loads with capacitance to
+vdd, a degenerated IF pair and an IF output into 1 kohm and 0.5 pF. dl_bias
+and dl_rf_input are reused unchanged, and every cell is still a schematic
+with the top cell's estimated wire loads.
+
+```
+          iref
+           |
+      +---------+ vtail vgrf vglo vgif
+      | dl_bias |---------------------------------------------+
+      +---------+                                             |
+rfp o--+-------------+ gp,gn  +-------------------------------+--+
+rfn o--| dl_rf_input |------->| dl_core_iq                       |--o ifip, ifin
+       +-------------+        |  sub-tail, RF pair,              |--o ifqp, ifqn
+loip o-+-----------+ xip,xin  |  eight switches,                 |
+loin o-| dl_lo_iq  | xqp,xqn  |  IF pairs I and Q                |
+loqp o-|           |---+      +----------------------------------+
+loqn o-+-----------+   |         ^ g0 g90 g180 g270   | qi*, qq*, igi*, igq*, isi*, isq*
+                 +-------------+ |              +---------------+  +---------------+
+                 | dl_lo_phases|-+              | dl_loads_iq I |  | dl_loads_iq Q |
+                 +-------------+                +---------------+  +---------------+
+```
+
+The pins of dome_ladder_iq are those of dome_ladder, with the LO and IF
+pins doubled, as listed in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| loip, loin | input | LO, I phase, 0 dBm from 50 ohm a side, AC-coupled inside |
+| loqp, loqn | input | LO, Q phase, lagging I by 90 degrees |
+| ifip, ifin | output | IF, I path, into 1 kohm and 0.5 pF differential |
+| ifqp, ifqn | output | IF, Q path, into 1 kohm and 0.5 pF differential |
+| vdd, vss, rfp, rfn, iref | | as in dome_ladder |
+
+The rows of signoff/dome_ladder_iq.toml are the project's own, with the
+single mixer's limits per path. The figures below come from `signoff run
+signoff/dome_ladder_iq.toml` in the work tree on 2026-12-23 at commit
+f4989bf, which ended in SIGNOFF PASS with its planted fault (the I phase
+lines crossed in the top cell) caught. Every figure is on the schematic.
+With the RF above the LO, the wanted tone of I + jQ lies at -100 MHz, and
+the image rejection is the power ratio of the tones at -100 and +100 MHz.
+
+| Figure | Limit | Result | Bench, corner |
+|---|---|---|---|
+| Gain at 2.4 GHz, lower path, every corner | 6 dB or more | 7.63 dB | iq_cg, ss_hot_lowrc |
+| Gain at 2.4 GHz, I and Q, typical | | 10.57 and 10.56 dB | iq_cg, tt |
+| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.75 dB | iq_cg, ss_hot_lowrc |
+| Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.64 dB | iq_cg, ss_hot_lowrc |
+| Image rejection, 3.0 GHz, 10 mismatch samples | 30 dB or more (stretch 40) | 40.82 dB | iq_irr, ss_cold sample 2 |
+| IIP3, worse path, typical | -2 dBm or more | +1.77 dBm | iq_iip3, tt |
+| LO isolation, 10 mismatch samples | 30 dB or more | 47.02 dB | iq_lo_ft, ff_cold sample 8 |
+| Total power, typical | 22 mW or less | 20.88 mW | iq_power, tt |
+| LO inverter loop phase margin | 45 deg or more | 80.9 deg | iq_lo_loop, ss_cold |
+| Start-up settling | 1000 ns or less | 414 ns | iq_startup, ss_hot |
+
+The image rejection row runs its samples at tt, ss_cold and ss_hot, and LO
+isolation at tt, ss_hot_lowrc and ff_cold, to keep CI within its time.
+`make iq-mismatch` runs the other two corners of each and records them in
+sweeps/results. The phase trial, the stack margins over the LO period and
+the power of each block are recorded by `make iq-trial`, `make iq-margins`
+and `make iq-power-blocks`.
+
+## 4. Tools
 
 The project needs these tools:
 
@@ -112,7 +184,7 @@ The project needs these tools:
   `doc/plots/make_plots.py`, and the klayout module only for
   `doc/plots/layout_plot.py`.
 
-## 4. Commands
+## 5. Commands
 
 The main benches at the typical corner run with
 
@@ -122,8 +194,9 @@ The layout of the core is built into build/layout with
 
     make layout
 
-The tests, the bias bench at every corner, the layout, `signoff run` on
-every configuration in signoff/ and the pending list run with
+The tests, the bias benches of both top cells at every corner, the layout,
+`signoff run` on every configuration in signoff/ and the pending list run
+with
 
     make test
 
@@ -133,7 +206,12 @@ iref sweep, LO feedthrough at three LO frequencies, the loop-injection
 comparison, gain and IIP3 at every corner and crossing, the crossings, the
 mismatch samples, the stack margins of the extracted core, power by block,
 S11, LO leakage and impedance, the LO drive, the TCT trade, and IIP3
-against tone power, RF frequency and iref through the model. The plots in
+against tone power, RF frequency and iref through the model. The
+quadrature version's records come from `make iq-sweeps` (phase trial, stack
+margins, power by block and the mismatch corners left out of CI). `make
+nf-attempts` applies each recorded attempt at the nf_dsb stretch row
+(sweeps/attempts) to a copy of the committed tree and records nf, cg and
+iip3 at tt, ss_cold and ss_hot_lowrc, which the locked row names. The plots in
 doc/plots are made from those records with
 
     python3 doc/plots/make_plots.py
@@ -143,7 +221,7 @@ and the tables of the datasheet from a whole sign-off run with
 
     python3 doc/datasheet_tables.py "RUN NAME"
 
-## 5. Run times
+## 6. Run times
 
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
 2026-12-23 at commit 083b394, from `python3 doc/run_times.py`, are listed in
@@ -166,15 +244,15 @@ each transient about ten times slower than on the schematic.
 | cg_2g4 (core configuration) | 5 | 74 | 338 |
 | all | | | 5232 |
 
-## 6. Contents
+## 7. Contents
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block, and the top cell |
-| benches | ngspice decks, the shared fixture and their post scripts |
-| measure | Tone, IIP3, isolation, power, settling and loop-gain measurement |
-| signoff | Sign-off configuration, the locked limits and the pending list |
-| sweeps | Runs kept out of CI and their recorded results |
+| cells | One SPICE subcircuit a block, and the two top cells |
+| benches | ngspice decks, the fixtures of both top cells and their post scripts |
+| measure | Tone, IIP3, isolation, power, settling, loop-gain and I/Q measurement |
+| signoff | Sign-off configurations, the locked limits and the pending list |
+| sweeps | Runs kept out of CI, the recorded nf_dsb attempts and their results |
 | layout | The Magic script that draws the core (`make layout` writes build/layout) |
 | model | Behavioural model, its block decks and its command bench |
 | tests | Measurement tests, their generated records and the planted faults |
