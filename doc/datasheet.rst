@@ -238,8 +238,11 @@ figure is optimistic. On the extracted core it is 13.9 dB (ss_cold) to
 16.7 dB (ss_hot_lowrc), 14.9 dB at tt, against the stretch limit of 12 dB.
 The RF pair sets about 60% of the noise factor, because the shunt 100 ohm
 termination halves the source voltage at its gates. Three attempts to
-lower it are recorded in the failure notes, and none was kept, because each
-cost IIP3 at tt.
+lower it are kept as patches that ``make nf-attempts`` applies to a copy
+of the tree, and their records (sweeps/results/nf_attempt_1.txt to
+nf_attempt_3.txt) are named by the locked row. The best reaches 15.10 dB at
+ss_hot_lowrc for 2.9 dB less IIP3 at tt, and none was kept, because each
+cost IIP3 at tt (failure notes, section 3.4).
 
 7. Power by block
 =================
@@ -369,4 +372,8 @@ is plotted below.
 
 Every item still open is listed in signoff/pending, which CI prints. At
 this release they are the noise-figure stretch row, unmet after three
-attempts (section 6), and the quadrature version, which is later work.
+recorded attempts (section 6), the cells not yet drawn (the four other
+cells of the whole mixer and every cell of the quadrature version but the
+reused ones), and the phase gates of the quadrature version, whose output
+rises 25 mV above the 1.98 V budget at ff_cold. The quadrature version
+itself is described in the README.
