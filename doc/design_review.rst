@@ -350,5 +350,6 @@ following table.
        ss_hot_lowrc and ff_cold. ``make iq-mismatch`` runs the other two
        corners of each and records them.
      - The run times of the clean-clone CI run in the README.
-     - ``signoff run signoff/dome_ladder_iq.toml`` took 150 s of wall time
-       in the work tree at commit f4989bf, its fault included.
+     - In the clean-clone CI run at commit 8472710, ``signoff run
+       signoff/dome_ladder_iq.toml`` took 157 s of wall time on 8 cores, its
+       fault included, and the whole of ``make test`` 693 s.

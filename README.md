@@ -50,8 +50,8 @@ The pins of the top cell are listed in the following table.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/dome_ladder.toml`
-that `.ci/run` made on a clean clone on 2026-12-23, at commit 083b394,
-which ended in SIGNOFF PASS for both configurations. In that run dl_core is
+that `.ci/run` made on a clean clone on 2026-12-23, at commit 8472710,
+which ended in SIGNOFF PASS for every configuration. In that run dl_core is
 simulated from the netlist extracted from its layout (capacitance only),
 and the other four cells from their schematics with the top cell's
 estimated wire loads. Each figure names its bench and the corner of its
@@ -79,10 +79,19 @@ LVS and extraction of the drawn core, gives 7.96 dB (ss_hot_lowrc) to
 12.56 dB (ss_cold) of gain at 2.4 GHz on the extracted core against the
 specification's 6 dB (row cg_2g4_core), and reports an area of 1210 um2.
 Its planted layout fault (two quad gate drops swapped) is caught, and so
-are the two circuit faults of the whole mixer: the quad miswired in the
-schematic and the layout script (cg_tt, -59.9 dB), and the RF termination
-drawn at a tenth of its width (iip3_model, -5.24 dBm at ss_cold). The
-second misses its row by only 0.24 dB.
+are the three circuit faults of the whole mixer: the quad miswired in the
+schematic and the layout script (cg_tt, -59.9 dB), the RF termination drawn
+at a tenth of its width (iip3_model, -5.24 dBm at ss_cold), and the IF
+pair's sources joined by a slipped net name in the top cell
+(model_agreement, -3.64 to -5.00 dB over the five corners). The second
+misses its row by only 0.24 dB, and the third, which the model's block
+decks do not share, by 2.6 dB or more at every corner.
+
+The stretch row nf_dsb stays unmet after three recorded attempts, whose
+records sweeps/results/nf_attempt_1.txt to nf_attempt_3.txt the locked row
+names (`make nf-attempts`). The best reaches 15.10 dB at ss_hot_lowrc.
+signoff prints the row as a missed stretch row and does not read its
+records, so tests/test_nf_attempts.py checks them (signoff/pending).
 
 The layout of the core, from `doc/plots/layout_plot.py`, is shown below.
 From the bottom, the rows are the sub-tail, the RF pair, the quad and the
@@ -145,9 +154,10 @@ pins doubled, as listed in the following table.
 
 The rows of signoff/dome_ladder_iq.toml are the project's own, with the
 single mixer's limits per path. The figures below come from `signoff run
-signoff/dome_ladder_iq.toml` in the work tree on 2026-12-23 at commit
-f4989bf, which ended in SIGNOFF PASS with its planted fault (the I phase
-lines crossed in the top cell) caught. Every figure is on the schematic.
+signoff/dome_ladder_iq.toml` in the clean-clone CI run at commit 8472710,
+which ended in SIGNOFF PASS. Its planted fault, the I phase lines g0 and
+g180 crossed in the top cell, inverts the I path and is caught by the irr
+row, which reads -64.1 to -40.9 dB over its 30 runs. Every figure is on the schematic.
 With the RF above the LO, the wanted tone of I + jQ lies at -100 MHz, and
 the image rejection is the power ratio of the tones at -100 and +100 MHz.
 
@@ -226,25 +236,34 @@ and the tables of the datasheet from a whole sign-off run with
 ## 6. Run times
 
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
-2026-12-23 at commit 083b394, from `python3 doc/run_times.py`, are listed in
-the following table. The spec check of the whole mixer took 638 s of wall
-time on 8 cores, its two planted faults 264 s, the core configuration 76 s
-for its spec check and 72 s for its fault, and the whole of `.ci/run` 17 min
-50 s. The extracted core holds every finger as its own device, which makes
-each transient about ten times slower than on the schematic.
+2026-12-23 at commit 8472710, from `python3 doc/run_times.py NAME`, are
+listed in the following table. `make test` took 693 s of wall time on
+8 cores: the whole mixer 465 s (spec 273 s, its three planted faults
+191 s), the core configuration 60 s, the quadrature version 157 s (spec
+114 s, its fault 43 s), and the tests and bias benches the rest. The
+package checks and installs of `.ci/run` before it were not timed. The
+extracted core holds every finger as its own device, which makes each
+transient several times slower than on the schematic.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 204 | 989 |
-| iip3 | 1 | 133 | 133 |
-| lo_ft | 50 | 71 | 2858 |
-| lo_loop | 5 | 5 | 18 |
-| model | 5 | 195 | 780 |
-| nf | 5 | 9 | 41 |
-| power | 1 | 57 | 57 |
-| startup | 5 | 4 | 18 |
-| cg_2g4 (core configuration) | 5 | 74 | 338 |
-| all | | | 5232 |
+| cg | 5 | 80 | 392 |
+| iip3 | 1 | 47 | 47 |
+| lo_ft | 50 | 28 | 1276 |
+| lo_loop | 5 | 1 | 7 |
+| model | 5 | 76 | 330 |
+| nf | 5 | 3 | 15 |
+| power | 1 | 27 | 27 |
+| startup | 5 | 2 | 9 |
+| cg_2g4 (core configuration) | 5 | 28 | 135 |
+| iq_cg (quadrature) | 5 | 34 | 166 |
+| iq_iip3 (quadrature) | 1 | 18 | 18 |
+| iq_irr (quadrature) | 30 | 11 | 319 |
+| iq_lo_ft (quadrature) | 30 | 15 | 351 |
+| iq_lo_loop (quadrature) | 5 | 2 | 7 |
+| iq_power (quadrature) | 1 | 14 | 14 |
+| iq_startup (quadrature) | 5 | 2 | 7 |
+| all | | | 3121 |
 
 ## 7. Contents
 
