@@ -2,7 +2,6 @@
 # test_measure.py  tests of the bench measurement package
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import sys
 from functools import lru_cache
@@ -16,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from generators import load_generator  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.__main__ import main  # noqa: E402
 
@@ -37,12 +37,8 @@ NGSPICE_AC = (
 )
 
 
-@lru_cache(maxsize=None)
 def generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_generator(CASES / "make_cases.py")
 
 
 @lru_cache(maxsize=None)

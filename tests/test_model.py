@@ -2,10 +2,8 @@
 # test_model.py  tests of the behavioural model's equations
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import sys
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +13,7 @@ ROOT    = Path(__file__).resolve().parents[1]
 RECORDS = ROOT / "tests" / "cases" / "model_records"
 sys.path.insert(0, str(ROOT))
 
+from generators import load_generator  # noqa: E402
 from measure import MeasureError, tone  # noqa: E402
 from model import stages  # noqa: E402
 from model.bench import quad_current  # noqa: E402
@@ -25,12 +24,8 @@ F_RF2 = 2.42e9
 F_LO  = 2.30e9
 
 
-@lru_cache(maxsize=None)
 def generator():
-    spec = importlib.util.spec_from_file_location("make_records", RECORDS / "make_records.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_generator(RECORDS / "make_records.py")
 
 
 def ideal_mixer(rf_poly, if_poly=(2.0, 0.0, 0.0), tau=0.0, load=500.0):

@@ -2,7 +2,6 @@
 # test_quadrature.py  tests of the I/Q balance and image rejection
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import shutil
@@ -19,6 +18,7 @@ CASES = ROOT / "tests" / "cases" / "quadrature"
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from generators import load_generator  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.logs import read_figures  # noqa: E402
 
@@ -28,13 +28,8 @@ WINDOW = 10e-9
 PINS   = ("ifip", "ifin", "ifqp", "ifqn")
 
 
-@lru_cache(maxsize=None)
 def generator():
-    spec = importlib.util.spec_from_file_location(
-        "make_quadrature_cases", CASES / "make_quadrature_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_generator(CASES / "make_quadrature_cases.py")
 
 
 @lru_cache(maxsize=None)

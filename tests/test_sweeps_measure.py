@@ -2,7 +2,6 @@
 # test_sweeps_measure.py  tests of the datasheet sweep measurements
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import shutil
@@ -19,6 +18,7 @@ CASES = ROOT / "tests" / "cases" / "sweep_records"
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from generators import load_generator  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.logs import read_figures, spice_number  # noqa: E402
 from measure.ports import (port_impedance, reflection, value_at,  # noqa: E402
@@ -26,13 +26,8 @@ from measure.ports import (port_impedance, reflection, value_at,  # noqa: E402
 from measure.ranges import held_span  # noqa: E402
 
 
-@lru_cache(maxsize=None)
 def generator():
-    spec = importlib.util.spec_from_file_location(
-        "make_sweep_cases", CASES / "make_sweep_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_generator(CASES / "make_sweep_cases.py")
 
 
 def run_post(script, record, tmp_path, name, **environment):
