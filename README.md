@@ -241,7 +241,9 @@ listed in the following table. `make test` took 693 s of wall time on
 8 cores: the whole mixer 465 s (spec 273 s, its three planted faults
 191 s), the core configuration 60 s, the quadrature version 157 s (spec
 114 s, its fault 43 s), and the tests and bias benches the rest. The
-package checks and installs of `.ci/run` before it were not timed. The
+package checks and installs of `.ci/run` before it were not timed there.
+The next clean-clone run, at commit 5b862e3, took 713 s for the whole of
+`.ci/run`, 712 s of it in `make test`, with the same figures. The
 extracted core holds every finger as its own device, which makes each
 transient several times slower than on the schematic.
 
