@@ -64,23 +64,31 @@ def gain_db(record, f_rf, output=("ifp", "ifn")):
                               START, WINDOW)
 
 
+def headroom(record, terminals, device=None, saturation=None):
+    """Vds of one device over the window, less its Vdsat from the record
+    `saturation` at the same times when one is given."""
+    drain, _, source = terminals
+    time, vds = window(record, net(record, drain) - net(record, source))
+    if saturation is not None:
+        vds = vds - np.interp(time, saturation.scale,
+                              saturation.vector(vdsat(device)))
+    return vds
+
+
+def least_headroom(record, devices, saturation=None):
+    """Least headroom over the window among devices {name: terminals}."""
+    return min(float(np.min(headroom(record, terminals, device, saturation)))
+               for device, terminals in devices.items())
+
+
 def vds_min(record, group):
     """Least Vds over the window among the devices of a group."""
-    return min(float(np.min(window(record, net(record, drain)
-                                    - net(record, source))[1]))
-               for drain, _, source in CORE[group].values())
+    return least_headroom(record, CORE[group])
 
 
 def margin(record, saturation, group):
-    """Least Vds - Vdsat over the window among the devices of a group,
-    with Vdsat from the record `saturation` at the same times."""
-    worst = np.inf
-    for device, (drain, _, source) in CORE[group].items():
-        time, vds = window(record, net(record, drain) - net(record, source))
-        level = np.interp(time, saturation.scale,
-                          saturation.vector(vdsat(device)))
-        worst = min(worst, float(np.min(vds - level)))
-    return worst
+    """Least Vds - Vdsat over the window among the devices of a group."""
+    return least_headroom(record, CORE[group], saturation)
 
 
 def terminal_max(record, devices):

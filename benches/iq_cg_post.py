@@ -17,7 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from cg_post import BANDS, START, WINDOW, gain_db, net, terminal_max, vdsat, window
+from cg_post import (BANDS, START, WINDOW, gain_db, headroom, least_headroom,
+                     net, terminal_max, window)
 from measure import MeasureError, print_figures, read_record, tone
 
 PATHS = {"i": ("ifip", "ifin"), "q": ("ifqp", "ifqn")}
@@ -55,19 +56,8 @@ def probe(device, quantity):
     return f"@m.xdut.xcore.{device}.msky130_fd_pr__nfet_01v8[{quantity}]"
 
 
-def headroom(record, terminals, device=None, saturation=None):
-    """Vds over the window, less Vdsat when a saturation record is given."""
-    drain, _, source = terminals
-    time, vds = window(record, net(record, drain) - net(record, source))
-    if saturation is not None:
-        vds = vds - np.interp(time, saturation.scale,
-                              saturation.vector(vdsat(device)))
-    return vds
-
-
 def group_min(record, group, saturation=None):
-    return min(float(np.min(headroom(record, terminals, device, saturation)))
-               for device, terminals in STACK[group].items())
+    return least_headroom(record, STACK[group], saturation)
 
 
 def switch_min(record, saturation=None):
