@@ -54,14 +54,16 @@ iq-bias-corners:
 # ----------------------------------------------------------------------------
 
 # Magic exits 0 even when the script fails, so the GDS is checked instead.
-# The GDS is rebuilt only when the script is newer, so that runs already
-# reading it are left alone.
-layout: build/layout/dl_core.gds
+# A GDS is rebuilt only when its script or the shared helpers are newer, so
+# that runs already reading it are left alone.
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-build/layout/dl_core.gds: layout/dl_core.tcl
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/dl_core.tcl < /dev/null > /dev/null
+	  $< < /dev/null > /dev/null
 	test -s $@
 
 # ----------------------------------------------------------------------------

@@ -20,228 +20,7 @@ set quad {
     xm6  bottom  right  qn  lbp  sn
 }
 
-set out build/layout
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-# Lengths are in um. A generated device has its diffusion edge 0.145 from the
-# first contact column, and its gate pads 0.16 to 0.39 beyond the diffusion.
-
-set column_offset 0.145
-set pad_offset    0.275
-set pad_reach     0.39
-set track_width   0.3
-set strip_width   0.2
-set track_pitch   0.44
-set line_pitch    0.6
-set gap           0.6
-set margin        1.0
-set ring_width    0.6
-set vias          {}
-
-proc on_grid {value} {
-    format %.3f [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
-               [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Vias are painted last, so that no later wire paints over a cut.
-proc via {cut x y {along h}} {
-    global vias
-    lappend vias [list $cut $x $y $along]
-}
-
-proc paint_vias {} {
-    global vias
-    foreach entry $vias {
-        lassign $entry cut x y along
-        switch $cut {
-            via1 {
-                if {$along eq "h"} {
-                    centred m1 $x $y 0.32 0.26
-                    centred m2 $x $y 0.26 0.32
-                } else {
-                    centred m1 $x $y 0.26 0.32
-                    centred m2 $x $y 0.32 0.26
-                }
-                centred via1 $x $y 0.26 0.26
-            }
-            via2 {
-                centred m2 $x $y 0.38 0.38
-                centred m3 $x $y 0.40 0.40
-                centred via2 $x $y 0.28 0.28
-            }
-            via3 {
-                centred m3 $x $y 0.40 0.40
-                centred m4 $x $y 0.40 0.40
-                centred via3 $x $y 0.32 0.32
-            }
-        }
-    }
-}
-
-proc horizontal {layer y x0 x1 {width 0.3}} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vertical {layer x y0 y1 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-proc pin {name layer x0 y0 x1 y1 {index {}}} {
-    box values [on_grid [expr {min($x0, $x1)}]] [on_grid [expr {min($y0, $y1)}]] \
-               [on_grid [expr {max($x0, $x1)}]] [on_grid [expr {max($y0, $y1)}]]
-    label $name c $layer
-    if {$index ne ""} {
-        port make $index
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Device units
-# ----------------------------------------------------------------------------
-
-# Place a unit centred at (0, cy) and return its diffusion width.
-proc place {name size fingers cy {mirror 0}} {
-    global unit
-    set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
-    set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set params w $finger_width
-    dict set params l [dict get $size l]
-    dict set params nf $fingers
-    dict set params guard 0
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$params
-    select cell $name
-    lassign [select bbox] x0 y0 x1 y1
-    set width [expr {$x1 - $x0}]
-    move w [on_grid [expr {$width / 2.0}]]um
-    move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
-    if {$mirror} {
-        sideways
-    }
-    select clear
-    set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
-                         nf $fingers mirror $mirror]
-    return $width
-}
-
-proc shift {name dx} {
-    global unit
-    select cell $name
-    move e [on_grid $dx]um
-    select clear
-    dict set unit($name) cx [expr {[dict get $unit($name) cx] + $dx}]
-}
-
-proc get {name key} {
-    global unit
-    dict get $unit($name) $key
-}
-
-proc left {name} {expr {[get $name cx] - [get $name width] / 2.0}}
-proc right {name} {expr {[get $name cx] + [get $name width] / 2.0}}
-proc top {name} {expr {[get $name cy] + [get $name half]}}
-proc bottom {name} {expr {[get $name cy] - [get $name half]}}
-
-# Place a row of units centred on x = 0, from left to right.
-proc row {cy members} {
-    global gap
-    set x 0.0
-    foreach member $members {
-        lassign $member name size fingers mirror
-        set width [place $name $size $fingers $cy $mirror]
-        shift $name [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width + $gap}]
-    }
-    set total [expr {$x - $gap}]
-    foreach member $members {
-        shift [lindex $member 0] [expr {-$total / 2.0}]
-    }
-}
-
-# x of the diffusion columns whose index in the unit has this parity
-proc columns {name parity} {
-    global column_offset
-    set nf [get $name nf]
-    set pitch [expr {([get $name width] - 2 * $column_offset) / $nf}]
-    set result {}
-    for {set k $parity} {$k <= $nf} {incr k 2} {
-        set place [expr {[get $name mirror] ? $nf - $k : $k}]
-        lappend result [expr {[left $name] + $column_offset + $place * $pitch}]
-    }
-    lsort -real $result
-}
-
-# m2 track across a row, with a via on each column of its net
-proc track {y x0 x1 xs} {
-    global track_width
-    horizontal m2 $y $x0 $x1 $track_width
-    foreach x $xs {
-        via via1 $x $y v
-    }
-}
-
-proc bar_y {name side} {
-    global pad_offset
-    if {$side eq "top"} {
-        expr {[top $name] + $pad_offset}
-    } else {
-        expr {[bottom $name] - $pad_offset}
-    }
-}
-
-proc bar {name side {x0 {}} {x1 {}}} {
-    if {$x0 eq ""} {set x0 [left $name]}
-    if {$x1 eq ""} {set x1 [right $name]}
-    horizontal m1 [bar_y $name $side] $x0 $x1 0.23
-}
-
-# Short gates have their contacts alternately at the top and the bottom, so
-# both bars are drawn and joined by a strip on the outer side of the unit.
-proc gate_bars {name} {
-    global strip_width
-    if {[get $name mirror]} {
-        set x0 [expr {[right $name] + $strip_width}]
-        set x1 [expr {$x0 + $strip_width}]
-        bar $name top [left $name] $x1
-        bar $name bottom [left $name] $x1
-    } else {
-        set x1 [expr {[left $name] - $strip_width}]
-        set x0 [expr {$x1 - $strip_width}]
-        bar $name top $x0 [right $name]
-        bar $name bottom $x0 [right $name]
-    }
-    rect m1 $x0 [expr {[bar_y $name bottom] - 0.115}] $x1 [expr {[bar_y $name top] + 0.115}]
-}
-
-# Dummy: gate, drain and source on vss, joined to the ring on its side.
-proc dummy {name edge} {
-    global pad_reach
-    set y0 [expr {[bottom $name] - $pad_reach}]
-    set y1 [expr {[top $name] + $pad_reach}]
-    rect m1 [left $name] $y0 [right $name] $y1
-    set cy [get $name cy]
-    set x [expr {[get $name cx] < 0 ? [left $name] : [right $name]}]
-    rect m1 $x [expr {$cy - 0.3}] $edge [expr {$cy + 0.3}]
-}
-
-# Gate stub on m1 from a bar to an m2 line, off the unit centre by offset
-proc stub {name side y {offset 0.0}} {
-    set x [expr {[get $name cx] + ([get $name mirror] ? -$offset : $offset)}]
-    vertical m1 $x [bar_y $name $side] $y 0.3
-    via via1 $x $y v
-}
+source layout/draw.tcl
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -524,12 +303,7 @@ set x0 [expr {-$edge - $ring_width}]
 set x1 [expr {$edge + $ring_width}]
 set y0 [expr {-$ring_width}]
 set y1 [expr {$ring_top + $ring_width}]
-foreach {layer inset} {psd 0 li 0 m1 0 psc 0.215 mcon 0.215} {
-    rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y0 + $ring_width - $inset}]
-    rect $layer [expr {$x0 + $inset}] [expr {$y1 - $ring_width + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $ring_width - $inset}] [expr {$y1 - $inset}]
-    rect $layer [expr {$x1 - $ring_width + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-}
+ring $x0 $y0 $x1 $y1
 
 paint_vias
 
@@ -537,10 +311,6 @@ paint_vias
 # Labels
 # ----------------------------------------------------------------------------
 # Ports carry the schematic's order.
-
-proc line_pin {name layer y x0 x1 width index} {
-    pin $name $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}] $index
-}
 
 line_pin gp    m2 $gp_y [left xm1_a] [expr {[get xm1_b cx] + 0.15}] 0.3 1
 line_pin gn    m2 $gn_y [expr {[get xm2_a cx] - 0.15}] [right xm2_b] 0.3 2
@@ -564,6 +334,4 @@ pin sn   m3 [expr {$riser_x - 0.2}] $sp_rf [expr {$riser_x + 0.2}] $source_y(top
 # Output
 # ----------------------------------------------------------------------------
 
-file mkdir $out
-gds write $out/dl_core.gds
-quit -noprompt
+write_cell dl_core
