@@ -34,8 +34,11 @@ XCsp  lbp  vss  sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
 XCsn  lbn  vss  sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
 
 * Quad gate bias
-* 35 kohm on about 0.17 pF, a bias time constant of 8 ns or less
-XRgp  lbp  vglo vss sky130_fd_pr__res_high_po w=0.69 l=74.16
-XRgn  lbn  vglo vss sky130_fd_pr__res_high_po w=0.69 l=74.16
+* 35 kohm on about 0.17 pF, a bias time constant of 8 ns or less. Each is
+* folded into two equal segments in series to keep the cell short.
+XRgp1 lbp      lbp_fold vss sky130_fd_pr__res_high_po w=0.69 l=36.51
+XRgp2 lbp_fold vglo     vss sky130_fd_pr__res_high_po w=0.69 l=36.51
+XRgn1 lbn      lbn_fold vss sky130_fd_pr__res_high_po w=0.69 l=36.51
+XRgn2 lbn_fold vglo     vss sky130_fd_pr__res_high_po w=0.69 l=36.51
 
 .ends dl_lo_buffer

@@ -15,8 +15,12 @@ XCq   qp  qn  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * IF coupling
 * 2 pF and 5 kohm, a 10 ns time constant, high-pass corner 16 MHz
-XCcp  igp qp  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCcn  ign qn  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* Each capacitor is two equal units, because the kit's generator stops at
+* 30 um a side. Together they keep the area of one 31.5 um square.
+XCcp1 igp qp  sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcp2 igp qp  sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcn1 ign qn  sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcn2 ign qn  sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
 XRbp  igp vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 XRbn  ign vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 

@@ -16,9 +16,12 @@ XRtn3 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 XRtn4 rfn vss vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 
 * AC coupling
-* 2 pF is 80 ohm at 1 GHz against the high-impedance pair gate, bottom plate on the pin side
-XCcp  gp  rfp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCcn  gn  rfn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 2 pF is 80 ohm at 1 GHz against the high-impedance pair gate, bottom plate on the pin side.
+* Two units a side, because the kit's MIM generator stops at 30 um.
+XCcp1 gp  rfp sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcp2 gp  rfp sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcn1 gn  rfn sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
+XCcn2 gn  rfn sky130_fd_pr__cap_mim_m3_1 w=22.27 l=22.27
 
 * Gate bias
 * 5 kohm with the 2 pF coupling gives a 10 ns time constant

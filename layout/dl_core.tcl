@@ -299,13 +299,7 @@ horizontal m2 $ign_y $if_x0 $if_x1
 # Substrate ring
 # ----------------------------------------------------------------------------
 
-set x0 [expr {-$edge - $ring_width}]
-set x1 [expr {$edge + $ring_width}]
-set y0 [expr {-$ring_width}]
-set y1 [expr {$ring_top + $ring_width}]
-ring $x0 $y0 $x1 $y1
-
-paint_vias
+lassign [close_cell $edge $ring_top] x0 y0 x1 y1
 
 # ----------------------------------------------------------------------------
 # Labels

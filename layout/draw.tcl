@@ -7,8 +7,10 @@
 # ----------------------------------------------------------------------------
 # Lengths are in um. A generated device has its diffusion edge 0.145 from the
 # first contact column, and its gate pads 0.16 to 0.39 beyond the diffusion.
+# A generated pfet carries 0.18 more of n-well on each side.
 
 set column_offset 0.145
+set well_margin   0.18
 set pad_offset    0.275
 set pad_reach     0.39
 set track_width   0.3
@@ -94,7 +96,7 @@ proc pin {name layer x0 y0 x1 y1 {index {}}} {
 # Place a unit centred at (0, cy) and return its diffusion width. The size
 # may name the device (nfet_01v8 unless given).
 proc place {name size fingers cy {mirror 0}} {
-    global unit
+    global unit well_margin
     set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
     set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
     set params [sky130::sky130_fd_pr__${device}_defaults]
@@ -113,8 +115,9 @@ proc place {name size fingers cy {mirror 0}} {
         sideways
     }
     select clear
+    set margin [expr {$device eq "pfet_01v8" ? $well_margin : 0.0}]
     set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
-                         nf $fingers mirror $mirror]
+                         nf $fingers mirror $mirror margin $margin]
     return $width
 }
 
@@ -156,11 +159,12 @@ proc row {cy members} {
 proc columns {name parity} {
     global column_offset
     set nf [get $name nf]
-    set pitch [expr {([get $name width] - 2 * $column_offset) / $nf}]
+    set offset [expr {$column_offset + [get $name margin]}]
+    set pitch [expr {([get $name width] - 2 * $offset) / $nf}]
     set result {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set place [expr {[get $name mirror] ? $nf - $k : $k}]
-        lappend result [expr {[left $name] + $column_offset + $place * $pitch}]
+        lappend result [expr {[left $name] + $offset + $place * $pitch}]
     }
     lsort -real $result
 }
@@ -234,9 +238,9 @@ proc line_pin {name layer y x0 x1 width index} {
 # Passive devices
 # ----------------------------------------------------------------------------
 
-# Generate a kit device with its lower left corner at (x, y) and return its
-# bounding box. Resistors take one of the fixed widths (0p69, 2p85, 5p73).
-proc passive {name device values x y} {
+# Generate a kit device at the origin, turned (clockwise 90) or mirrored
+# (sideways) if asked, and return its bounding box.
+proc generate {name device values {turn {}}} {
     set params [sky130::sky130_fd_pr__${device}_defaults]
     foreach {key value} $values {
         dict set params $key $value
@@ -244,11 +248,40 @@ proc passive {name device values x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     select cell $name
-    lassign [select bbox] x0 y0 x1 y1
+    switch $turn {
+        clockwise {clockwise 90}
+        sideways  {sideways}
+    }
+    set result [select bbox]
+    select clear
+    return $result
+}
+
+# Move a generated device from its box to a lower left corner at (x, y) and
+# return its new box.
+proc put_cell {name box x y} {
+    lassign $box x0 y0 x1 y1
+    select cell $name
     move e [on_grid [expr {$x - $x0}]]um
     move n [on_grid [expr {$y - $y0}]]um
     select clear
     list [on_grid $x] [on_grid $y] [on_grid [expr {$x + $x1 - $x0}]] [on_grid [expr {$y + $y1 - $y0}]]
+}
+
+# Kit resistor or MIM capacitor with its lower left corner at (x, y).
+# Resistors take one of the fixed widths (0p69, 2p85, 5p73).
+proc passive {name device values x y {turn {}}} {
+    put_cell $name [generate $name $device $values $turn] $x $y
+}
+
+# n+ or p+ tap strip on m1 filling the box
+proc tap_strip {type xa y0 xb y1} {
+    set x0 [expr {min($xa, $xb)}]
+    set x1 [expr {max($xa, $xb)}]
+    set contact [expr {$type eq "nsd" ? "nsc" : "psc"}]
+    foreach {layer inset} [list $type 0 li 0 m1 0 $contact 0.215 mcon 0.215] {
+        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -264,6 +297,17 @@ proc ring {x0 y0 x1 y1} {
         rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x0 + $ring_width - $inset}] [expr {$y1 - $inset}]
         rect $layer [expr {$x1 - $ring_width + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     }
+}
+
+# Ring around the drawing from -edge to edge and from 0 to top, then the
+# vias. Returns the ring's outer box.
+proc close_cell {edge top} {
+    global ring_width
+    set box [list [expr {-$edge - $ring_width}] [expr {-$ring_width}] \
+                  [expr {$edge + $ring_width}] [expr {$top + $ring_width}]]
+    ring {*}$box
+    paint_vias
+    return $box
 }
 
 proc write_cell {cell} {
