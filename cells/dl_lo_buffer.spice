@@ -11,10 +11,10 @@ XCin  inn  lon  sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * Inverters
 * Edges sharp at 2.9 GHz at the slow corners within 1.6 mA mean at tt, PMOS 4.5 times NMOS
-XMPp  xop  inp  vdd  vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54
-XMNp  xop  inp  vss  vss sky130_fd_pr__nfet_01v8 w=33  l=0.15 nf=6  ad=4.785 as=6.38  pd=34.74  ps=46.32
-XMPn  xon  inn  vdd  vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54
-XMNn  xon  inn  vss  vss sky130_fd_pr__nfet_01v8 w=33  l=0.15 nf=6  ad=4.785 as=6.38  pd=34.74  ps=46.32
+XMPp  xop  inp  vdd  vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=25 ad=20.358 as=20.358 pd=147.94 ps=147.94
+XMNp  xop  inp  vss  vss sky130_fd_pr__nfet_01v8 w=29.7 l=0.15 nf=6 ad=4.3065 as=5.742 pd=31.44 ps=41.92
+XMPn  xon  inn  vdd  vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=25 ad=20.358 as=20.358 pd=147.94 ps=147.94
+XMNn  xon  inn  vss  vss sky130_fd_pr__nfet_01v8 w=29.7 l=0.15 nf=6 ad=4.3065 as=5.742 pd=31.44 ps=41.92
 
 * Feedback resistors
 * The far ends leave as fbp and fbn, and the top cell ties them to xop and xon.

@@ -402,3 +402,99 @@ stretch row. Earlier scratch runs of these changes (attempt 1 with another
 finger count) also slowed the start-up, to 305 and 385 ns against 253 ns
 for attempts 1 and 2. The records do not hold start-up, power, lo_loop or
 lo_ft.
+
+4. Layout failures
+==================
+
+Each failure met while drawing the bias generator, the RF input, the LO
+buffer and the loads is listed with its cause and fix. The checks are those
+of ``signoff run`` on each cell's own configuration, and Magic's full rules
+run by hand while drawing.
+
+4.1 MIM units above the generator's size
+----------------------------------------
+
+The 2 pF coupling capacitors of dl_rf_input and dl_loads were single
+31.5 um squares in the schematics. The kit's cap_mim_m3_1 generator clamps
+w and l to 30 um and drew a 30 um square without a message, which LVS
+would have caught as a size mismatch. Each capacitor is now two 22.27 um
+units in parallel in the schematic and the layout. The total area moves by
+0.03% and the 2.4 GHz gain at tt by +0.004 dB (cg bench, core extracted).
+
+4.2 Resistor widths tied to the generators
+------------------------------------------
+
+The kit draws res_high_po only at fixed widths (0p35, 0p69, 1p41, 2p85,
+5p73), and Magic extracts each under its own name. Every resistor of the
+schematics already used 0.69, 2.85 or 5.73 um. signoff matches the fixed
+names against the schematic's res_high_po with its w, and the simulation
+models map them onto the same res_high_po, so the schematics keep their
+names.
+
+4.3 Stacked bottom plates left open
+-----------------------------------
+
+The first dl_rf_input joined the bottom plates of the two stacked units of
+each side by an m4 bridge between their plate strips. The bridge stopped at
+the boxes of the units, but the strips end 0.06 um inside them, so the upper
+units' bottom plates were open and LVS found two extra nets. The bridge now
+overlaps each strip by 0.3 um.
+
+4.4 Metal too close to a MIM
+----------------------------
+
+m3 drops and via landings of dl_loads, dl_bias and dl_lo_buffer came within
+1.2 um of a bottom plate (capm.2b_a in the KLayout deck) and within
+1.34 um of a capacitor (capm.11 in Magic's rules). The top-plate drops of
+dl_loads now land 1.6 um below their capacitors, the capacitors of dl_bias
+start clear of the vtail via stack, the output capacitor of dl_lo_buffer
+moved 1 um away from the xop via stack, and its bias resistors keep 1.1 um
+from the shunt capacitors.
+
+4.5 Small pads and a far tap
+----------------------------
+
+Stacked via2 and via3 pads left 0.16 um2 of m3 against the 0.24 um2 minimum
+in dl_rf_input, dl_lo_buffer and dl_bias, so each stack has a 0.6 um m3 pad.
+The unused gate pad of each single-finger device in dl_bias was below the
+m1 area minimum and is enlarged. The IF-bias replica of dl_bias sat more
+than 15 um from a substrate tap (LU.2), so a p+ tap strip beside it goes to
+the vss line.
+
+4.6 Quad-gate bias resistors set the buffer's height
+----------------------------------------------------
+
+The first dl_lo_buffer drew its 35 kohm quad-gate bias resistors straight,
+78 um long, and 40% of the 5144 um2 cell was empty. Each is now two series
+segments of l = 36.51 beside the input capacitors. Two segments have one
+more pair of heads, and an operating-point run gives 35.44 kohm against
+35.45 kohm for one 74.16 um segment at tt (38.60 against 38.60 kohm at
+ss_cold). The cell is 2986 um2 and the loop's phase margin is unchanged
+(77.89 deg at ss_cold).
+
+4.7 Magic counts the MIM plates twice
+-------------------------------------
+
+The kit's Magic technology charges the overlap of m4 over m3 (84 aF/um2)
+under a MIM's top plate, although that m4 is the top plate's own net. Every
+extracted MIM therefore carries a parasitic of about 4.7% of its value in
+parallel (91.4 fF on each 2 pF coupling of dl_loads, 53 fF on each 1.2 pF
+input coupling of dl_lo_buffer). The extracted figures include this
+excess, which no run separated from the rest of the wiring. With the loads
+alone drawn, the gain at 2.4 GHz and tt is 11.31 dB extracted against
+11.35 dB on the schematic (loads configuration), every wiring effect
+together.
+
+4.8 LO buffer over the power row once drawn
+-------------------------------------------
+
+With every cell extracted, power_tt read 13.05 mW against 13 mW (whole
+``signoff run signoff/dome_ladder.toml`` in the work tree), 0.57 mW more
+than with the core alone. ``power_blocks`` at tt put the whole rise in the
+LO buffer (3.53 mW against 2.94 mW on the schematic). Each inverter output
+carries 41.6 fF of wiring in the extracted buffer, 27 fF of it to vdd,
+mostly the side coupling of the 25 drain and source columns of the PMOS,
+about 0.9 fF a pair, where the top cell had estimated 5 fF. Both inverters
+are now 10% narrower (PMOS 135 um in 25 fingers, NMOS 29.7 um in 6), which
+keeps their ratio. power_tt is 12.70 mW, and the lowest gain at 2.4 GHz
+moves from 7.87 to 7.86 dB (ss_hot_lowrc).

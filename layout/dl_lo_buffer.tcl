@@ -4,8 +4,8 @@
 
 # Device sizes
 # w is the total over the fingers, as in cells/dl_lo_buffer.spice
-set pmos_size    {device pfet_01v8 w 150 l 0.15 nf 25}
-set nmos_size    {w 33 l 0.15 nf 6}
+set pmos_size    {device pfet_01v8 w 135 l 0.15 nf 25}
+set nmos_size    {w 29.7 l 0.15 nf 6}
 set input_cap    {w 24.34 l 24.34}
 set output_cap   {w 5.35 l 5.35}
 set shunt_cap    {w 4.03 l 4.03}
