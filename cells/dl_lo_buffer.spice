@@ -10,7 +10,7 @@ XCip  inp  lop  sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 XCin  inn  lon  sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
 * Inverters
-* Edges sharp at 2.9 GHz at the slow corners within 1.6 mA mean at tt, PMOS 4.5 times NMOS
+* Edges sharp at 2.9 GHz at the slow corners, 1.8 mA mean at tt with the drawn wiring, PMOS 4.5 times NMOS
 XMPp  xop  inp  vdd  vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=25 ad=20.358 as=20.358 pd=147.94 ps=147.94
 XMNp  xop  inp  vss  vss sky130_fd_pr__nfet_01v8 w=29.7 l=0.15 nf=6 ad=4.3065 as=5.742 pd=31.44 ps=41.92
 XMPn  xon  inn  vdd  vdd sky130_fd_pr__pfet_01v8 w=135 l=0.15 nf=25 ad=20.358 as=20.358 pd=147.94 ps=147.94

@@ -202,22 +202,25 @@ swing, which the LO drive sweep above bounds.
 ------------------
 
 The differential S11 of the RF port against 100 ohm from 0.5 to 5 GHz
-(``make s11``, AC with the LO stopped, core extracted) is plotted below.
-The worst values are listed in the following table.
+(``make s11``, AC with the LO stopped, every cell extracted) is plotted
+below. The worst values are listed in the following table.
 
 ==============  ===================  ===================  ===========
 Corner          Worst, 0.5 to 5 GHz  Worst, 1 to 3 GHz    At 2.4 GHz
 ==============  ===================  ===================  ===========
-tt              -26.0 dB (5 GHz)     -30.4 dB (3 GHz)     -32.3 dB
-ss_cold         -23.0 dB (5 GHz)     -24.9 dB (3 GHz)     -25.4 dB
-ss_hot          -21.2 dB (5 GHz)     -22.3 dB (3 GHz)     -22.6 dB
-ss_hot_lowrc    -21.6 dB (5 GHz)     -22.5 dB (3 GHz)     -22.7 dB
-ff_cold         -20.0 dB (5 GHz)     -20.6 dB (3 GHz)     -20.7 dB
+tt              -20.3 dB (5 GHz)     -24.7 dB (3 GHz)     -26.6 dB
+ss_cold         -19.0 dB (5 GHz)     -22.2 dB (3 GHz)     -23.3 dB
+ss_hot          -18.1 dB (5 GHz)     -20.6 dB (3 GHz)     -21.4 dB
+ss_hot_lowrc    -18.9 dB (5 GHz)     -21.1 dB (3 GHz)     -21.8 dB
+ff_cold         -18.0 dB (5 GHz)     -19.7 dB (3 GHz)     -20.1 dB
 ==============  ===================  ===================  ===========
 
-The spread follows the termination's resistor corner (83.5 to 114.5 ohm
-at 2.4 GHz). The top cell holds no pad or ESD capacitance, so these
-figures are those of the bare IP.
+The spread follows the termination's resistor corner (83.1 to 113.6 ohm
+at 2.4 GHz). The drawn input network adds capacitance at the port: at
+2.4 GHz and tt the reactance goes from -4.7 ohm with only the core
+extracted to -9.1 ohm, and the worst S11 from 1 to 3 GHz is 0.9 to 5.7 dB
+higher than in that earlier run, most at tt. The top cell holds no pad or ESD capacitance, so these figures
+are those of the bare IP.
 
 .. image:: plots/s11.png
    :width: 480
@@ -247,52 +250,74 @@ cost IIP3 at tt (failure notes, section 3.4).
 7. Power by block
 =================
 
-The supply power of each block (``make power-blocks``, core extracted, LO
-at 0 dBm and 2.3 GHz) is listed in the following table. The RF stage is the
-sub-tail's share of the core current, which also flows in the quad loads,
-and the IF stage is the rest.
+The supply power of each block (``make power-blocks``, every cell
+extracted, LO at 0 dBm and 2.3 GHz) is listed in the following table. The
+RF stage is the sub-tail's share of the core current, which also flows in
+the quad loads, and the IF stage is the rest.
 
 ==============  ======  =======  ======  ============  =======
 Block (mW)      tt      ss_cold  ss_hot  ss_hot_lowrc  ff_cold
 ==============  ======  =======  ======  ============  =======
 Bias and iref   0.56    0.47     0.49    0.49          0.63
-LO buffer       2.96    1.70     1.99    1.92          6.94
-RF stage        3.62    3.26     3.26    3.26          3.99
+LO buffer       3.18    2.06     2.32    2.24          6.48
+RF stage        3.62    3.25     3.26    3.26          3.99
 IF stage        5.34    4.30     4.53    4.68          6.30
-Total           12.48   9.73     10.26   10.36         17.87
+Total           12.70   10.09    10.59   10.67         17.40
 ==============  ======  =======  ======  ============  =======
 
 The specification bounds the power at tt alone. The LO buffer's
-self-biased inverters draw most of the rise at ff_cold.
+self-biased inverters draw most of the rise at ff_cold. The drawn buffer's
+output wiring raised its power by 0.57 mW at tt, and its inverters were
+narrowed by 10% to keep the power row (failure notes, section 4.8).
 
 8. Area and layout
 ==================
 
-The drawn core (sub-tail, RF pair, quad and IF pair) is 25.9 um by 46.7 um,
-1210 um2, from sign-off's area figure of the core configuration. The other
-cells are not drawn. An estimate of their area, the sum of their MIM
-plates, resistor bodies and transistor gates, is given in the following
-table. It leaves out diffusion, contacts, wiring and spacing, so the drawn
-cells will be larger.
+Every leaf cell of the mixer is drawn. The area of each cell, sign-off's
+figure CELL.area_um2 from the cell's own configuration of kind analog, and
+its extracted wiring capacitance are listed in the following table, from
+the clean-clone CI run named in section 4. The first-cut estimate, the sum
+of MIM plates, resistor bodies and gates without spacing or wiring, is
+given beside each.
 
-=============  ===========  ===========  ===========  ===========
-Cell           MIM (um2)    Poly (um2)   Gates (um2)  Sum (um2)
-=============  ===========  ===========  ===========  ===========
-dl_bias        1971         325          333          2629
-dl_rf_input    1984         116          0            2101
-dl_lo_buffer   1275         120          55           1449
-dl_loads       2180         100          0            2280
-=============  ===========  ===========  ===========  ===========
+=============  ==============  ===========  ============  ================
+Cell           Size (um)       Area (um2)   Wiring (fF)   Estimate (um2)
+=============  ==============  ===========  ============  ================
+dl_core        25.9 x 46.7     1210         213           not made
+dl_rf_input    69.8 x 59.8     4171         262           2101
+dl_bias        142.0 x 48.6    6894         461           2629
+dl_lo_buffer   65.3 x 45.8     2986         285           1449
+dl_loads       122.2 x 49.7    6075         358           2280
+Sum                            21336                      9700 with core
+=============  ==============  ===========  ============  ================
 
-With the drawn core, the estimate comes to about 9,700 um2 before wiring,
-most of it in the coupling capacitors.
+The estimate left out resistor heads, capacitor margins, spacing and
+wiring, and the drawn cells come to 2.0 to 2.7 times it. The wires between cells are not drawn, and the top cell holds
+estimated loads for them, so the mixer's own area depends on the
+floorplan of the level above. The wiring column includes Magic's count of
+the overlap under each MIM's top plate, about 4.7% of every MIM
+(failure notes, section 4.7).
 
-The layout of the core is shown below. From the bottom, its rows are the
-sub-tail, the RF pair, the quad and the IF pair, inside a substrate ring.
-The ported-design note gives the matching of each row.
+The layouts are shown below, from the bottom of each: the core (sub-tail,
+RF pair, quad, IF pair), the RF input (termination row, coupling units),
+the bias generator (resistor lines, devices, capacitors), the LO buffer
+(NMOS and PMOS rows, couplings) and the loads (IF array, quad loads,
+capacitor row). The ported-design note gives the matching of each.
 
 .. image:: plots/dl_core_layout.png
-   :width: 240
+   :width: 160
+
+.. image:: plots/dl_rf_input_layout.png
+   :width: 320
+
+.. image:: plots/dl_bias_layout.png
+   :width: 480
+
+.. image:: plots/dl_lo_buffer_layout.png
+   :width: 320
+
+.. image:: plots/dl_loads_layout.png
+   :width: 480
 
 9. Behavioural model
 ====================

@@ -311,3 +311,106 @@ within +0.30 and -0.16 dB; the schematic samples of sweeps/margins.sp keep
 the sub-tail 0.061 V and the pair 0.075 V or more over Vdsat. At tt the
 sub-tail current is 18.94 to 20.76 times iref (sigma 0.61, about 3%) on the
 schematic (sweeps/results/mismatch_*.txt).
+
+8. Layout of the other cells
+============================
+
+8.1 Floorplans
+--------------
+
+The bias generator, the RF input, the LO buffer and the loads are drawn
+like the core, each by a short Magic script in layout/ over the kit's
+nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 generators, with the
+drawing helpers shared in layout/draw.tcl. ``make layout`` writes every
+cell to build/layout. Each cell has a substrate ring, every port labelled on
+metal in the schematic's order, and the inner nets that benches read
+labelled as well (pgate and nx of dl_bias, inp and inn of dl_lo_buffer).
+The matching of each cell, and what it serves, are listed in the following
+table.
+
+============  ======================================  ======================================
+Cell          Placement                               What it serves
+============  ======================================  ======================================
+dl_rf_input   Termination legs in one row, D P N N    Both 50 ohm sides see the same
+              P P N N P D, so the row is its own      resistor gradient and wiring, which
+              mirror image; two coupling units a      sets the balance of the RF drive; the
+              side in mirror-image columns with       pin-side strips face their risers alike
+              their bottom-plate strips by the axis
+dl_bias       PMOS copies in one row of two units     Equal copies of iref into vgrf, vglo
+              each, A B C D D C B A, the diode in     and vgif, and the sub-tail ratio, which
+              the middle, dummies at the ends; the    a gradient would skew; the 14
+              reference unit beside its cascodes      degeneration units of the IF-bias
+              and the start-up clamp; the IF-bias     replica are like units of the IF
+              units as one array of like units        stage's own
+dl_lo_buffer  Two inverters in shared PMOS and NMOS   Equal drive and bias of the two LO
+              rows, mirror images about the axis,     phases, so that the duty cycle at the
+              as are every coupling capacitor and     quad gates stays balanced
+              resistor; dummies at the row ends
+dl_loads      The 14 IF load and degeneration units   The IF stage gain stays a ratio of
+              of both sides in one array, p n n p,    like resistors in one array; the quad
+              dummies at the ends; the quad loads     loads and the coupling see equal
+              side by side between dummies; the       neighbours and wiring
+              coupling units mirrored about the
+              drain filter on the axis
+============  ======================================  ======================================
+
+Two changes to the schematics came with the layout. The 2 pF couplings of
+dl_rf_input and dl_loads are two 22.27 um units each, because the kit's MIM
+generator stops at 30 um, and the quad-gate bias resistors of dl_lo_buffer
+are two series segments each (failure notes, section 4). The inverters of
+dl_lo_buffer are 10% narrower than in the first cut, because the drawn
+buffer's output wiring took the power row over its limit (failure notes,
+section 4.8).
+
+The layouts are shown below, from ``$PYTHON_EXE doc/plots/layout_plot.py``.
+
+.. image:: plots/dl_rf_input_layout.png
+   :width: 320
+
+.. image:: plots/dl_bias_layout.png
+   :width: 480
+
+.. image:: plots/dl_lo_buffer_layout.png
+   :width: 320
+
+.. image:: plots/dl_loads_layout.png
+   :width: 480
+
+8.2 Cell rows
+-------------
+
+Each drawn cell has its own configuration of kind analog (signoff/
+dome_ladder_rf_input.toml, _bias, _lo_buffer and _loads) with DRC, LVS and
+extraction of that cell and one row on it, simulated with that cell
+extracted and the others as schematics. The rows and their limits are
+listed in the following table. The figures at each corner are in the
+datasheet's specification table.
+
+==============  ========================================  ===============
+Configuration   Row                                       Limit
+==============  ========================================  ===============
+rf_input        Worst differential S11, 1 to 3 GHz        -10 dB or less
+bias            Settling of the bias outputs after a      1000 ns or less
+                100 ns supply ramp
+lo_buffer       Phase margin of the LO inverter loops     45 deg or more
+loads           Conversion gain at 2.4 GHz                6 dB or more
+==============  ========================================  ===============
+
+The specification asks for S11 to be reported and sets no limit, so the
+rf_input row holds the usual -10 dB of a wideband port. The other limits
+are those of the locked start-up, loop and gain rows. The rf_input
+configuration also holds the planted layout fault termination_cold_ends_open,
+the m1 straps of the termination's cold ends left out of the script, which
+its row catches.
+
+8.3 Whole mixer with every cell extracted
+-----------------------------------------
+
+Every row of signoff/dome_ladder.toml now simulates the netlists extracted
+from all five layouts, capacitance only. The top cell keeps its estimated
+loads on the nets between cells, whose wires are not drawn. The locked rows
+at each corner, with only the core extracted and with every cell extracted,
+are listed in the following table as "core only / all cells", generated
+from the two whole sign-off runs named in its first line.
+
+.. include:: tables/extracted.rst
