@@ -28,7 +28,7 @@ The blocks and the nets between them are shown below.
       | dl_bias |-----------------------------------+
       +---------+                                   |
  rfp o--+-------------+ gp,gn  +--------------------+---------+
- rfn o--| dl_rf_input |------->| dl_core (drawn)              |--o ifp
+ rfn o--| dl_rf_input |------->| dl_core                      |--o ifp
         +-------------+        |  sub-tail, RF pair, quad,    |--o ifn
  lop o--+--------------+lbp,lbn|  IF pair                     |
  lon o--| dl_lo_buffer |------>|                              |
@@ -82,13 +82,15 @@ Every row of the specification, its limit and its figure at each corner
 are listed in the following table, generated from the whole sign-off run
 named in its first line. A row that binds at the typical corner alone has
 no figure at the other corners. For a row with mismatch samples the worst
-sample is given. Source says where the figure comes from: "core extracted"
-is the whole mixer with dl_core simulated from its extracted layout and the
-other cells from their schematics with estimated wire loads, "extracted
-core" is the core configuration with the other cells as schematics, and
-"model" is the behavioural model of section 9. Sign-off's own table labels
-the first kind "on the schematic", because four of the five cells are
-schematics.
+sample is given. Source says where the figure comes from: "all cells
+extracted" is the whole mixer with every leaf cell simulated from the
+netlist extracted from its layout (capacitance only) and the top cell's
+estimated loads on the nets between cells, "dl_X extracted" is that cell's
+own configuration of kind analog with the other cells as schematics, and
+"model" is the behavioural model of section 9. The last five rows are the
+project's own rows on the drawn cells, whose limits are those of the
+specification or of the locked rows, except S11, for which the
+specification sets none.
 
 .. include:: tables/rows.rst
 
@@ -96,6 +98,13 @@ The stretch row nf_dsb is unmet after three recorded attempts (section 6).
 
 5. Curves
 =========
+
+The curves and the sweeps of sections 5 to 7 and 9 are records of make
+targets kept in sweeps/results. Power by block (section 7) and S11
+(section 5.4) were run again with every cell extracted. The others were
+recorded with only the core extracted and the first LO inverters (150 and
+33 um, 10% wider than now), and were not run again after the other cells
+were drawn. The rows of section 4 are the figures of the drawn mixer.
 
 5.1 Gain against RF frequency
 -----------------------------
@@ -237,7 +246,7 @@ ngspice has no periodic noise analysis, so the DSB noise figure is an
 estimate. The nf bench holds the quad frozen in each LO state, runs .noise
 on that linear circuit, and scales the result to the DSB reference by
 pi^2/8. The noise of the switches during commutation is left out, so the
-figure is optimistic. On the extracted core it is 13.9 dB (ss_cold) to
+figure is optimistic. With every cell extracted it is 13.9 dB (ss_cold) to
 16.7 dB (ss_hot_lowrc), 14.9 dB at tt, against the stretch limit of 12 dB.
 The RF pair sets about 60% of the noise factor, because the shunt 100 ohm
 termination halves the source voltage at its gates. Three attempts to
@@ -245,7 +254,10 @@ lower it are kept as patches that ``make nf-attempts`` applies to a copy
 of the tree, and their records (sweeps/results/nf_attempt_1.txt to
 nf_attempt_3.txt) are named by the locked row. The best reaches 15.10 dB at
 ss_hot_lowrc for 2.9 dB less IIP3 at tt, and none was kept, because each
-cost IIP3 at tt (failure notes, section 3.4).
+cost IIP3 at tt (failure notes, section 3.4). The records were made with
+only the core extracted. Attempts 2 and 3 now patch the layout script of
+dl_loads as well, so that a new ``make nf-attempts`` simulates them on the
+drawn loads.
 
 7. Power by block
 =================
@@ -382,8 +394,10 @@ of the run named in the first line are listed in the following table.
 
 .. include:: tables/model.rst
 
-The model agrees with the transistors within 0.26 dB at every corner
-(model_agreement), and its IIP3 is -0.09 dBm or more (iip3_model). Through
+The model agrees with the transistors within 0.22 dB at every corner
+(model_agreement), and its IIP3 is -0.03 dBm or more (iip3_model), with
+every cell extracted. The sweeps through the model that follow were
+recorded with only the core extracted. Through
 the model, IIP3 at tt falls from +2.90 dBm with -30 dBm tones to +2.34 dBm
 with -10 dBm tones, and across 1 to 3 GHz it moves by 0.6 dB or less at
 each corner (``make model-sweeps``). The two-tone sweep at tt and ss_cold

@@ -16,8 +16,10 @@ other drawn cells (R20 to R24). The plan was changed as stated below. Results of
 R1 to R9 come from the whole ``signoff run`` of the first cut on the
 schematic netlists, or from the ``make`` target named in the table, whose
 output is kept in sweeps/results. Results of R10 to R19 come from the runs
-named in their rows. Results of R20 to R24 come from the runs of the
-quadrature version named in their rows, on its schematic netlists.
+named in their rows. Results of R20 to R22 come from the runs of the
+quadrature version named in their rows, on its schematic netlists, and
+those of R23 and R24 from the clean-clone CI run named in their rows, with
+every leaf cell of the single mixer drawn.
 
 2. Findings
 ===========
@@ -336,12 +338,22 @@ following table.
        are no longer labelled, and termination_narrow patching a schematic
        that is no longer simulated.
      - high
-     - Comes with the drawn cells, which are not drawn yet (signoff/pending).
-       The quadrature benches read nets of the top cell and the core's
-       tail, sp and sn, except iq_trial, iq_bias and iq_margins, which run
-       on the schematic.
-     - Not run yet.
-     - Open.
+     - Every inner net that a bench reads is labelled on metal in its
+       layout: tail, sp and sn of dl_core, pgate and nx of dl_bias, inp and
+       inn of dl_lo_buffer. termination_narrow now patches the layout
+       script of dl_rf_input as well, the legs drawn with the 0.35 um
+       generator in both. dome_ladder_iq.toml gives dl_bias and dl_rf_input
+       their layouts too.
+     - ``signoff sim`` of cg and startup at tt with each cell's layout key,
+       then the whole CI run.
+     - In the clean-clone CI run at commit cca3dbb, every bench of
+       dome_ladder.toml runs on the five extracted cells and every row but
+       the stretch row nf_dsb is met. termination_narrow is caught at
+       ss_cold (iip3_model, -5.48 dBm), quad_miswired and
+       if_sources_joined as before, and the new layout fault
+       termination_cold_ends_open of the RF input's configuration by its
+       S11 row (-0.14 dB). dome_ladder_iq.toml passes with dl_bias and
+       dl_rf_input extracted.
    * - R24
      - Two 10-sample rows of the quadrature version at five corners would
        take the whole of CI past 60 minutes.
@@ -350,6 +362,8 @@ following table.
        ss_hot_lowrc and ff_cold. ``make iq-mismatch`` runs the other two
        corners of each and records them.
      - The run times of the clean-clone CI run in the README.
-     - In the clean-clone CI run at commit 8472710, ``signoff run
-       signoff/dome_ladder_iq.toml`` took 157 s of wall time on 8 cores, its
-       fault included, and the whole of ``make test`` 693 s.
+     - In the clean-clone CI run at commit cca3dbb, with every cell of the
+       single mixer drawn, the whole of ``.ci/run`` took 1220 s of wall
+       time on 8 cores: the whole mixer 806 s, the quadrature version
+       293 s, the five cell configurations 101 s together. Nothing had to
+       move to a make target.

@@ -498,3 +498,16 @@ about 0.9 fF a pair, where the top cell had estimated 5 fF. Both inverters
 are now 10% narrower (PMOS 135 um in 25 fingers, NMOS 29.7 um in 6), which
 keeps their ratio. power_tt is 12.70 mW, and the lowest gain at 2.4 GHz
 moves from 7.87 to 7.86 dB (ss_hot_lowrc).
+
+4.9 Image rejection stretch lost with the shared cells drawn
+------------------------------------------------------------
+
+Once dl_bias and dl_rf_input are simulated from their layouts in the
+quadrature configuration, the irr row's worst sample reads 37.31 dB
+(ss_cold sample 8, clean-clone CI run at commit cca3dbb) against the 40 dB
+of the project's stretch row, which it met at 40.82 dB with every cell a
+schematic. The binding 30 dB row holds. The same ten ss_cold samples with
+every cell a schematic give 41.67 dB at worst. Both cells feed the I and Q
+paths alike, so the likely cause is that the extracted netlists change the
+order of the mismatch draws in the quadrature cells, which was not checked
+further. No fix is made, and the row stays in signoff/pending.

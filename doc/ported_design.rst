@@ -414,3 +414,13 @@ are listed in the following table as "core only / all cells", generated
 from the two whole sign-off runs named in its first line.
 
 .. include:: tables/extracted.rst
+
+With every cell extracted, the gain at 2.4 GHz is 0.03 to 0.15 dB lower,
+most at ss_cold and ss_hot, and the flatness stays within +0.36 and
+-0.21 dB. LO isolation is 4.4 dB higher at every corner, which this run
+does not split between the narrower inverters and the drawn cells. Power at
+tt is 0.22 mW higher, after the inverters were narrowed by 10% to keep it
+under 13 mW. The loop's phase margin is 0.1 to 3.6 deg lower, the start-up
+5 to 8 ns slower, and the model follows the transistors within 0.22 dB.
+Every binding row is met, with 1.86 dB of gain margin at ss_hot_lowrc and
+0.30 mW of power margin at tt.
