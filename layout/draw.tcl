@@ -99,15 +99,9 @@ proc place {name size fingers cy {mirror 0}} {
     global unit well_margin
     set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
     set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
-    set params [sky130::sky130_fd_pr__${device}_defaults]
-    dict set params w $finger_width
-    dict set params l [dict get $size l]
-    dict set params nf $fingers
-    dict set params guard 0
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    set values [list w $finger_width l [dict get $size l] nf $fingers guard 0]
+    lassign [generate $name $device $values] x0 y0 x1 y1
     select cell $name
-    lassign [select bbox] x0 y0 x1 y1
     set width [expr {$x1 - $x0}]
     move w [on_grid [expr {$width / 2.0}]]um
     move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
