@@ -7,11 +7,19 @@
 
 .include ../cells/dome_ladder_iq.spice
 
-* Supply and reference current
-* ramp = 1 starts both from zero, ramp = 0 holds them steady.
-.param iref_dc=100u
+* Supply, reference current and enable
+* ramp = 1 starts all three from zero, ramp = 0 holds them steady. The
+* reference current has a supply of its own at the vdd value, so that i(vdd)
+* is the IP's own current. en steps from en_from to en_to (0 or 1) at t_en,
+* after t_ramp, with a 100 ps edge from a 100 ohm driver. A deck that changes
+* these three sets them after including this file, since the last .param wins.
+.param iref_dc=100u en_from=1 en_to=1 t_en=1
 Vdd   vdd  0    PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
-Iref  vdd  iref PWL(0 {iref_dc*(1-ramp)} {t_ramp} {iref_dc})
+Vref  vref 0    PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+Iref  vref iref PWL(0 {iref_dc*(1-ramp)} {t_ramp} {iref_dc})
+Ven   ens  0    PWL(0 {en_from*vdd*(1-ramp)} {t_ramp} {en_from*vdd} {t_en} {en_from*vdd}
++                   {t_en+100p} {en_to*vdd})
+Ren   ens  en   100
 
 * RF, two antiphase 50 ohm sources with a second tone each
 Vrfp  rfsp  0     DC 0 AC 0.5     SIN(0 {a_rf}  {f_rf}  0 0 0)
@@ -37,4 +45,4 @@ Cloadi ifip ifin 0.5p
 Rloadq ifqp ifqn 1k
 Cloadq ifqp ifqn 0.5p
 
-Xdut  vdd 0 rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref dome_ladder_iq
+Xdut  vdd 0 rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref en dome_ladder_iq

@@ -16,12 +16,26 @@ WINDOW   = 50e-9
 TONE_DBM = -20.0
 
 
+def tone_dbm(arguments):
+    """The row's -20 dBm, or with --tone-from-at the power that signoff sim
+    --at tone_dbm=... gave the sweep deck."""
+    if arguments != ["--tone-from-at"]:
+        if arguments:
+            raise MeasureError(f"unknown arguments {arguments}")
+        return TONE_DBM
+    if "SIGNOFF_TONE_DBM" not in os.environ:
+        raise MeasureError("SIGNOFF_TONE_DBM is not set; run the sweep with "
+                           "--at tone_dbm=...")
+    return float(os.environ["SIGNOFF_TONE_DBM"])
+
+
 def main():
+    tone = tone_dbm(sys.argv[1:])
     record = read_record(Path(os.environ["SIGNOFF_DIR"]) / "iip3.data")
     result = iip3_dbm(record, "ifp", "ifn", 2.40e9, 2.42e9, 2.30e9,
-                      TONE_DBM, START, WINDOW)
+                      tone, START, WINDOW)
     quad = iip3_dbm(record, "xdut.qp", "xdut.qn", 2.40e9, 2.42e9, 2.30e9,
-                    TONE_DBM, START, WINDOW)
+                    tone, START, WINDOW)
     print_figures({
         "iip3_dbm":      result.iip3_dbm,
         "if_100m_v":     result.if_1,

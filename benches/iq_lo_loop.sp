@@ -14,11 +14,11 @@ iq_lo_loop bench
 * The inverter outputs are named xo* here, as in lo_loop.sp, whose post
 * script reads the records.
 
-Xbias  iref_loop vtail vgrf vglo vgif vdd 0                                  dl_bias
+Xbias  iref_loop vtail vgrf vglo vgif vdd enb vdd 0                           dl_bias
 Xrf    rfp_loop rfn_loop gp gn vgrf 0                                        dl_rf_input
 Xlo    loip_loop loin_loop loqp_loop loqn_loop xoip xoin xoqp xoqn
-+      fbip fbin fbqp fbqn vdd 0                                             dl_lo_iq
-Xph    xoip xoin xoqp xoqn g0 g90 g180 g270 vglo vdd 0                       dl_lo_phases
++      fbip fbin fbqp fbqn enb vlo vdd 0                                     dl_lo_iq
+Xph    xoip xoin xoqp xoqn g0 g90 g180 g270 vglo vlo 0                       dl_lo_phases
 Xcore  gp gn vtail g0 g90 g180 g270 qip qin qqp qqn igip igin igqp igqn
 +      ifip_loop ifin_loop ifqp_loop ifqn_loop isip isin isqp isqn 0          dl_core_iq
 Xloadi qip qin igip igin vgif ifip_loop ifin_loop isip isin vdd 0            dl_loads_iq
@@ -54,6 +54,7 @@ Cwire_bias  vtail      0 10f
 Cwire_grf   vgrf       0 10f
 Cwire_glo   vglo       0 15f
 Cwire_gif   vgif       0 15f
+Cwire_enb   enb        0 15f
 
 * Reference, idle sources and IF loads
 Iref_loop   vdd       iref_loop 100u

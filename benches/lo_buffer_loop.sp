@@ -19,9 +19,9 @@ Iref_loop vdd       iref_loop 100u
 * ----------------------------------------------------------------------------
 * The wiring and wire loads follow the top cell.
 
-Xbias  iref_loop vtail vgrf vglo vgif vdd 0                           dl_bias
+Xbias  iref_loop vtail vgrf vglo vgif vdd enb vdd 0                   dl_bias
 Xrf    rfp_loop rfn_loop gp gn vgrf 0                                 dl_rf_input
-Xlo    lop_loop lon_loop xop xon fbp fbn lbp lbn vglo vdd 0           dl_lo_buffer
+Xlo    lop_loop lon_loop xop xon fbp fbn lbp lbn vglo enb vdd 0       dl_lo_buffer
 Xcore  gp gn vtail lbp lbn qp qn igp ign ifp_loop ifn_loop isp isn 0  dl_core
 Xloads qp qn igp ign vgif ifp_loop ifn_loop isp isn vdd 0             dl_loads
 
@@ -43,6 +43,7 @@ Cwire_bias vtail    0 10f
 Cwire_grf  vgrf     0 10f
 Cwire_glo  vglo     0 10f
 Cwire_gif  vgif     0 10f
+Cwire_enb  enb      0 10f
 
 * Idle 50 ohm sources and IF load
 Rlop_loop  lop_loop 0        50

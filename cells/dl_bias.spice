@@ -2,7 +2,7 @@
 * dl_bias.spice  wide-swing TCT mirror and gate bias generators
 * ----------------------------------------------------------------------------
 
-.subckt dl_bias iref vtail vgrf vglo vgif vdd vss
+.subckt dl_bias iref vtail vgrf vglo vgif en enb vdd vss
 
 * Wide-swing reference
 * Sub-tail unit under a pair finger and a switch finger at their core densities, so XMR sits at the sub-tail's Vds
@@ -48,9 +48,10 @@ XRqb  nqg   vss   vss sky130_fd_pr__res_high_po w=0.69 l=127.38
 XCglo vglo  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * IF pair gate bias
-* One finger of the IF pair at 50 uA over 28 times the degeneration (14 units in series),
-* so each IF device carries 28 times 50 uA at every resistor corner
-XMI    vgif  vgif  nis   vss sky130_fd_pr__nfet_01v8 w=5    l=0.3  nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58
+* A finger of the IF pair at 50 uA over 28 times the degeneration (14 units in series), so the
+* IF current tracks the resistor corner. The replica is 10% wider than a finger, which takes
+* the IF pair 0.23 mW lower at tt for 0.1 dB of gain.
+XMI    vgif  vgif  nis   vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.3  nf=1 ad=1.595  as=1.595  pd=11.58  ps=11.58
 XRis1  nis   nis1  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XRis2  nis1  nis2  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XRis3  nis2  nis3  vss sky130_fd_pr__res_high_po w=5.73 l=0.83
@@ -66,5 +67,20 @@ XRis12 nis11 nis12 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XRis13 nis12 nis13 vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XRis14 nis13 vss   vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XCgif  vgif  vss   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* Enable inverter
+* enb drives the LO header gates (up to 600 um) and the five pull-downs below
+XMEP  enb   en    vdd  vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMEN  enb   en    vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Power-down switches
+* With en low the PMOS copies lose their gate drive and every bias line is held at vss.
+* XMDI sinks the reference current, 100 uA at 0.1 V or less at ss_cold.
+XMDP  pgate en    vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMDI  iref  enb   vss  vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMDT  vtail enb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMDR  vgrf  enb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMDL  vglo  enb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMDF  vgif  enb   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends dl_bias

@@ -2,33 +2,33 @@
 * dl_lo_phases.spice  25% LO phases, AC-coupled to the switch gates
 * ----------------------------------------------------------------------------
 
-.subckt dl_lo_phases xip xin xqp xqn g0 g90 g180 g270 vglo vdd vss
+.subckt dl_lo_phases xip xin xqp xqn g0 g90 g180 g270 vglo vlo vss
 
 * Phase gates
 * xip is high while I is negative, xqp while Q is negative. Each NOR is high
 * in one quarter: g0 (I+, Q-), g90 (I+, Q+), g180 (I-, Q+), g270 (I-, Q-).
 * The input whose fall starts the phase drives the PMOS next to the output. The
-* middle node has then been held at vdd by the outer PMOS for a quarter period,
+* middle node has then been held at vlo by the outer PMOS for a quarter period,
 * so every phase starts from the same state and the four stay equal.
 * Each output drives about 40 fF through its coupling. Series PMOS 5 times the
 * NMOS; the weak NMOS ends each phase late enough for adjacent phases to hand
 * over near a quarter of their swing above vglo.
-* At ff_cold the rising outer input kicks the output about 25 mV above vdd
+* At ff_cold the rising outer input kicks the output about 25 mV above vlo
 * through the outer PMOS overlap, which a wider NMOS does not cure.
-XP0a  p0   xqn  vdd  vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-XP0b  o0   xip  p0   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP0a  p0   xqn  vlo  vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP0b  o0   xip  p0   vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XN0a  o0   xip  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
 XN0b  o0   xqn  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
-XP1a  p90  xip  vdd  vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-XP1b  o90  xqp  p90  vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP1a  p90  xip  vlo  vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP1b  o90  xqp  p90  vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XN1a  o90  xqp  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
 XN1b  o90  xip  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
-XP2a  p180 xqp  vdd  vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-XP2b  o180 xin  p180 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP2a  p180 xqp  vlo  vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP2b  o180 xin  p180 vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XN2a  o180 xin  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
 XN2b  o180 xqp  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
-XP3a  p270 xin  vdd  vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
-XP3b  o270 xqn  p270 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP3a  p270 xin  vlo  vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP3b  o270 xqn  p270 vlo sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 XN3a  o270 xqn  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
 XN3b  o270 xin  vss  vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 nf=2 ad=0.87 as=1.74  pd=6.58  ps=13.16
 

@@ -2,13 +2,13 @@
 * dome_ladder.spice  top cell of the TCT ladder mixer
 * ----------------------------------------------------------------------------
 
-.subckt dome_ladder vdd vss rfp rfn lop lon ifp ifn iref
+.subckt dome_ladder vdd vss rfp rfn lop lon ifp ifn iref en
 
 * Blocks
 * The LO inverter loops close here, xop to fbp and xon to fbn.
-Xbias  iref vtail vgrf vglo vgif vdd vss                    dl_bias
+Xbias  iref vtail vgrf vglo vgif en enb vdd vss             dl_bias
 Xrf    rfp rfn gp gn vgrf vss                               dl_rf_input
-Xlo    lop lon xop xon xop xon lbp lbn vglo vdd vss         dl_lo_buffer
+Xlo    lop lon xop xon xop xon lbp lbn vglo enb vdd vss     dl_lo_buffer
 Xcore  gp gn vtail lbp lbn qp qn igp ign ifp ifn isp isn vss  dl_core
 Xloads qp qn igp ign vgif ifp ifn isp isn vdd vss             dl_loads
 
@@ -31,5 +31,6 @@ Cwire_bias vtail vss 10f
 Cwire_grf  vgrf vss 10f
 Cwire_glo  vglo vss 10f
 Cwire_gif  vgif vss 10f
+Cwire_enb  enb  vss 10f
 
 .ends dome_ladder

@@ -2,14 +2,15 @@
 * dome_ladder_iq.spice  top cell of the quadrature mixer
 * ----------------------------------------------------------------------------
 
-.subckt dome_ladder_iq vdd vss rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref
+.subckt dome_ladder_iq vdd vss rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref en
 
 * Blocks
 * The four LO inverter loops close here, each output to its feedback end.
-Xbias  iref vtail vgrf vglo vgif vdd vss                            dl_bias
+Xbias  iref vtail vgrf vglo vgif en enb vdd vss                     dl_bias
 Xrf    rfp rfn gp gn vgrf vss                                       dl_rf_input
-Xlo    loip loin loqp loqn xip xin xqp xqn xip xin xqp xqn vdd vss  dl_lo_iq
-Xph    xip xin xqp xqn g0 g90 g180 g270 vglo vdd vss                dl_lo_phases
+Xlo    loip loin loqp loqn xip xin xqp xqn xip xin xqp xqn enb vlo vdd vss
++                                                                   dl_lo_iq
+Xph    xip xin xqp xqn g0 g90 g180 g270 vglo vlo vss                dl_lo_phases
 Xcore  gp gn vtail g0 g90 g180 g270 qip qin qqp qqn igip igin igqp igqn
 +      ifip ifin ifqp ifqn isip isin isqp isqn vss                  dl_core_iq
 Xloadi qip qin igip igin vgif ifip ifin isip isin vdd vss           dl_loads_iq
@@ -48,5 +49,6 @@ Cwire_bias  vtail vss 10f
 Cwire_grf   vgrf  vss 10f
 Cwire_glo   vglo  vss 15f
 Cwire_gif   vgif  vss 15f
+Cwire_enb   enb   vss 15f
 
 .ends dome_ladder_iq

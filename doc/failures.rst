@@ -308,6 +308,23 @@ final run was repeated on one version. The bench iq_lo_loop, whose deck
 copies the top cell's wiring, was also left with the first cut's 15 fF
 phase and drain wire loads and now has the top cell's 20 fF.
 
+2.14 Deck parameters overridden by the fixture
+---------------------------------------------
+
+The first off-current bench set en_from and en_to to 0 ahead of including
+the fixture, whose own defaults of 1 came later and won, so the operating
+point had en high and the supply read 7.37 mA. ngspice keeps the last
+.param of a name, so a deck that changes the enable parameters now sets
+them after the include, and the fixture says so.
+
+2.15 Every vector written beside the scale
+------------------------------------------
+
+The stress bench first wrote its record with ``wrdata ... all``, which puts
+the scale among the other vectors in name order, and the record reader
+refused it as a second scale. ``wrdata ... allv`` writes every node voltage
+with the scale once, and the two supply currents are named after it.
+
 3. Attempts at missed limits
 ============================
 
@@ -402,6 +419,37 @@ stretch row. Earlier scratch runs of these changes (attempt 1 with another
 finger count) also slowed the start-up, to 305 and 385 ns against 253 ns
 for attempts 1 and 2. The records do not hold start-up, power, lo_loop or
 lo_ft.
+
+3.5 Device stress with en low, attempts 1 to 3
+----------------------------------------------
+
+With en low and the 0 dBm LO running at 0.9 GHz, the LO reaches the
+inverter inputs through their couplings, the inverter outputs through the
+feedback resistors, and the quad gates through the 60 fF output couplings.
+The quad gates rest at vglo, which is pulled to vss, while the quad drains
+sit at vdd through the loads, so the gate-to-drain voltage is vdd plus the
+LO residual at the gate. At ff_cold vdd is 1.98 V, the limit of the
+pd_stress row, so any residual below vss on a net that shares a device
+with vdd or enb misses the row. The attempts were run with the pd bench at
+ff_cold on the schematic (``signoff sim signoff/dome_ladder.toml pd
+--corner ff_cold --schematic``).
+
+============================================  ===========  =======================
+Attempt                                       Stress (V)   Device and terminals
+============================================  ===========  =======================
+1 Header alone, rail left floating            2.0395       quad switch, lbn to qn
+2 Rail held at vss (XMHD)                     2.0359       quad switch, lbn to qn
+3 1 um shunts from lbp and lbn to vss         1.9967       shunt, enb to lbp
+3b 4 um shunts on lbp, lbn, xop and xon       1.9905       shunt, enb to xop
+============================================  ===========  =======================
+
+Each shunt lowers the residual on its net but carries it itself, with enb
+at vdd on its gate, so the stress moves to the switch that holds the net.
+The shunts of attempt 3 also put devices on the LO lines while en is
+high, against the rule that no switch sits in a signal path, and were not
+kept. Attempt 2 is kept, because it gives the rail a defined state. The
+row is met at tt, ss_cold, ss_hot and ss_hot_lowrc, where vdd is at most
+1.8 V, and stays unmet at ff_cold on signoff/pending.
 
 4. Layout failures
 ==================
@@ -508,6 +556,106 @@ quadrature configuration, the irr row's worst sample reads 37.31 dB
 of the project's stretch row, which it met at 40.82 dB with every cell a
 schematic. The binding 30 dB row holds. The same ten ss_cold samples with
 every cell a schematic give 41.67 dB at worst. Both cells feed the I and Q
-paths alike, so the likely cause is that the extracted netlists change the
-order of the mismatch draws in the quadrature cells, which was not checked
-further. No fix is made, and the row stays in signoff/pending.
+paths alike, so the likely cause was that the extracted netlists change the
+mismatch draws of the quadrature cells.
+
+This was checked with ``make iq-draws``, which prints the threshold offset
+(delvto) that each sample gives 18 transistors of the quadrature cells at
+ss_cold, with dl_bias and dl_rf_input as schematics and as layouts. Run at
+commit 6333741, sample 8 (seed 8) gave every one of them another offset,
+for example 21.45 and 18.94 mV for switch SP3, and 20.62 and 17.60 mV for
+the I inverter's NMOS. The kit draws one Gaussian for each transistor
+instance in netlist order, and the extracted dl_bias holds 65 instances
+against 35 in its schematic (dl_rf_input 16 against 14), so every draw
+after them moves along the sequence. The 37.31 dB sample is therefore
+another draw, not an effect of the drawn cells on I/Q matching. No fix is
+made, and the row stays in signoff/pending.
+
+4.10 Header well too close to the inverters' well
+------------------------------------------------
+
+The header's n-well, at vdd, was first placed 1.27 um from the inverters'
+well, now at vlo, on the assumption of 0.18 um of generated well beyond the
+diffusion. A generated pfet carries 0.5 um there, so the wells broke
+nwell.2a. The spacing is now taken from the 0.5 um.
+
+4.11 Decaps against the input caps
+----------------------------------
+
+The decaps' bottom plates first sat 0.4 um from the label tabs of lop and
+lon on the input caps, against the 1.2 um between bottom plates
+(capm.2b). The decaps now start 1.7 um above the input caps. The via stack
+to their top plates between them was also too close to both plates
+(capm.2b_a, capm.11), and its 0.4 um m3 pad was under the minimum area
+(m3.6). The gap is 1.5 um each side of the axis and the pad 0.6 um.
+
+4.12 Rail pull-down drawn onto vglo
+-----------------------------------
+
+The rail pull-down XMHD joined the schematic while the buffer was being
+redrawn, and LVS first reported the missing NMOS. Once drawn, its drain
+via stack landed on the vglo line along the bottom of the cell and shorted
+vglo to vlo. Its gate stub then missed the generated gate pad, because a
+device with one gate contact is placed off the centre of its box (m1.2,
+m1.6), and the drain jog touched the corrected stub (enb to vlo). The
+stack now sits 0.5 um above the vglo line, the stub starts at the real pad
+height, and the jog stops below it.
+
+4.13 Column trim on the mirrored unit
+-------------------------------------
+
+The inverter contact columns now keep their m1 over only 60% of their
+length, on the end that faces their own m2 track, so that the output and
+supply columns barely run side by side. The first script assumed that
+mirroring a unit swaps the generator's drain and source columns. It does
+not, and the even columns stay the generator's drain, so the trim left the
+mirrored unit open and LVS failed. Each output now carries 27.1 fF of
+extracted wiring against 38.4 fF before, 15.9 fF of it to vlo and 0.08 fF
+to vdd. The trim adds about 17 ohm a finger of column resistance, which the
+extraction leaves out; a schematic run with those resistors added moved
+the gain at 2.4 GHz (ss_hot_lowrc) from 8.292 to 8.284 dB.
+
+5. Power-down failures
+======================
+
+5.1 LO rail left floating with en low
+-------------------------------------
+
+With the header off and nothing else on the rail, the rail settled near
+0.49 V at ff_cold with the LO running, held there by the inverters
+themselves, which still passed the LO to their outputs (0.26 V peak to
+peak at xon). An NMOS of 1 um gated by enb (XMHD) now holds the rail at
+vss, which cut the off current at ff_cold from 0.035 to 0.007 uA. It does
+not change the stress row (section 3.5).
+
+5.2 Power won back at tt
+------------------------
+
+The header and the power savings were tried on the schematic with the
+power bench at tt, and each saving with cg at ss_hot_lowrc and iip3 at tt.
+The results are listed in the following table.
+
+=============================================  ==========  ===========  ===========
+Change                                         Power (mW)  Gain (dB)    IIP3 (dBm)
+=============================================  ==========  ===========  ===========
+Before power-down                              12.151
+Header and decoupling in the LO buffer         12.036      8.39         +2.36
+IF replica of 15 units for 14                  12.229
+IF replica 10% wider (5.5 um)                  11.804      8.28         +2.30
+=============================================  ==========  ===========  ===========
+
+The header's drop lowers the LO swing a little, and with it the LO power.
+A longer replica raises vgif, and with it the IF current, so that trial
+went the wrong way. A replica 10% wider than an IF pair finger runs the IF
+pair at a lower density and saves 0.23 mW for 0.11 dB of the lowest gain
+and 0.06 dB of IIP3 at tt, and is kept.
+
+5.3 Headers over their drop
+---------------------------
+
+Measured at tt with the LO at 0 dBm and 2.3 GHz, the drawn buffer's
+200 um header dropped 27.3 mV (every cell extracted) and the quadrature
+chain's 450 um header 30.0 mV (schematic), against 25 mV. They are now
+260 um (20.8 mV) and 600 um (22.6 mV). The drawn header keeps about 4 mV
+for the rail's wire resistance, which the extraction leaves out.
+

@@ -4,13 +4,19 @@
 
 # Device sizes
 # w is the total over the fingers, as in cells/dl_bias.spice
-set copy_size  {device pfet_01v8 w 80 l 1 nf 8}
-set ref_size   {w 10  l 0.3  nf 1}
-set grf_size   {w 3   l 0.15 nf 1}
-set glo_size   {w 6.4 l 0.15 nf 1}
-set clamp_size {w 4   l 1    nf 1}
-set half_size  {w 5   l 0.3  nf 1}
-set mult_size  {w 2   l 0.3  nf 1}
+set copy_size    {device pfet_01v8 w 80 l 1 nf 8}
+set ref_size     {w 10  l 0.3  nf 1}
+set grf_size     {w 3   l 0.15 nf 1}
+set glo_size     {w 6.4 l 0.15 nf 1}
+set clamp_size   {w 4   l 1    nf 1}
+set half_size    {w 5   l 0.3  nf 1}
+set replica_size {w 5.5 l 0.3  nf 1}
+set mult_size    {w 2   l 0.3  nf 1}
+set sink_size    {w 4   l 0.15 nf 1}
+set pull_size    {w 1   l 0.15 nf 1}
+set inv_n_size   {w 2   l 0.15 nf 1}
+set inv_p_size   {device pfet_01v8 w 4 l 0.15 nf 1}
+set lift_size    {device pfet_01v8 w 1 l 0.15 nf 1}
 
 # PMOS copies as A B C D D C B A, each device in two units
 # The diode sits in the middle, and every copy has its centroid on the axis.
@@ -51,6 +57,19 @@ proc gate_tie {name side} {
     set cx [get $name cx]
     rect m1 $cx [expr {[top $name] - 0.2}] [expr {$x + ($side eq "left" ? -0.115 : 0.115)}] \
             [expr {[top $name] + 0.39}]
+}
+
+# Unit with its diffusion top at y
+proc put_top {name size x y} {
+    put $name $size 1 $x [expr {$y - [dict get $size w] / 2.0}]
+}
+
+# Drain column up to an m2 line across other tracks, by way of m3
+proc jumper {x y0 y1} {
+    via via1 $x $y0 v
+    via via2 $x $y0
+    vertical m3 $x $y0 $y1 0.3
+    via via2 $x $y1
 }
 
 # The unused gate pad of a single-finger unit is too small alone (met1.6).
@@ -158,11 +177,31 @@ set x [put xmg $mult_size 1 [expr {$x + 1.0}] $cy]
 set x [put xmq $mult_size 1 [expr {$x + 1.0}] $cy]
 
 # ----------------------------------------------------------------------------
+# Power-down switches and enable inverter
+# ----------------------------------------------------------------------------
+# The pull-downs sit under the tracks of their own lines, low enough for the
+# ring to tap them (LU.2). Their tops are level, so one bar carries enb. The
+# inverter straddles the well edge and the pgate pull-up sits beside it.
+
+set switch_top [expr {$cy - 2.9}]
+set switch_y   [expr {$switch_top - 0.5}]
+set inverter_y [expr {$cy + 3.0}]
+set x [put_top xmdi $sink_size [expr {$x + 1.0}] $switch_top]
+set x [put_top xmdt $pull_size [expr {$x + 1.0}] $switch_top]
+set x [put_top xmdr $pull_size [expr {$x + 1.0}] $switch_top]
+set x [put_top xmdl $pull_size [expr {$x + 1.0}] $switch_top]
+set x [put_top xmdf $pull_size [expr {$x + 1.0}] $switch_top]
+set x [put_top xmen $inv_n_size [expr {$x + 1.0}] $switch_top]
+
+set well_x0 [expr {$x + 1.0}]
+set x [put xmep $inv_p_size 1 $well_x0 $inverter_y]
+set x [put xmdp $lift_size 1 [expr {$x + 1.0}] $track_y(pgate)]
+
+# ----------------------------------------------------------------------------
 # PMOS copies of iref
 # ----------------------------------------------------------------------------
 
-set well_x0 [expr {$x + 1.5}]
-set x [put dummy_copy_left $copy_size 1 $well_x0 $cy]
+set x [put dummy_copy_left $copy_size 1 [expr {$x + 1.0}] $cy]
 set order [concat $copies [lreverse $copies]]
 set copy_units {}
 foreach device $order {
@@ -175,7 +214,7 @@ foreach device $order {
 set well_x1 [put dummy_copy_right $copy_size 1 [expr {$x + 1.0}] $cy 1]
 
 # IF-bias replica, gate on its drain
-set x [put xmi $half_size 1 [expr {$well_x1 + 1.5}] $cy]
+set x [put xmi $replica_size 1 [expr {$well_x1 + 1.5}] $cy]
 
 # Substrate tap beside the replica, which is too far from the ring (LU.2)
 set tap_x0 [expr {$x + 0.5}]
@@ -247,7 +286,7 @@ track $track_y(vdd) [lindex $sources 0] [lindex $sources end] $sources
 set span(pgate) [list [column_x xmn1 right] [lindex [lsort -real $drains(xmp0)] end]]
 set span(vgrf)  [list [column_x xmg left] [lindex [lsort -real $drains(xmp1)] end]]
 set span(vglo)  [list [column_x xmq right] [lindex [lsort -real $drains(xmp2)] end]]
-set span(vgif)  [list [lindex [lsort -real $drains(xmp3)] 0] [column_x xmi left]]
+set span(vgif)  [list [column_x xmdf left] [column_x xmi left]]
 foreach {device net nmos side} {xmp0 pgate xmn1 right xmp1 vgrf xmg left xmp2 vglo xmq right xmp3 vgif xmi left} {
     lassign $span($net) x0 x1
     track $track_y($net) [expr {$x0 - 0.16}] [expr {$x1 + 0.16}] \
@@ -273,7 +312,7 @@ gate_tie xms right
 foreach name {xms xmr xmn1} {
     stub $name top $iref_y
 }
-horizontal m2 $iref_y [expr {[get xms cx] - 0.16}] [expr {[get xmn1 cx] + 0.16}]
+horizontal m2 $iref_y [expr {[get xms cx] - 0.16}] [expr {[column_x xmdi left] + 0.16}]
 
 # Cascode and multiplier gates down to the channel
 stub xmc1 bottom $chan_y(vgrf)
@@ -281,7 +320,9 @@ stub xmw bottom $chan_y(vglo)
 stub xmg bottom $chan_y(ngg)
 stub xmq bottom $chan_y(nqg)
 
-foreach {name side} {xmw top xmc1 top xmg top xmq top xms bottom xmr bottom xmn1 bottom xmi bottom} {
+foreach {name side} {xmw top xmc1 top xmg top xmq top xms bottom xmr bottom xmn1 bottom xmi bottom
+                     xmdi bottom xmdt bottom xmdr bottom xmdl bottom xmdf bottom xmen bottom
+                     xmep top xmdp top} {
     pad_patch $name $side
 }
 
@@ -308,6 +349,67 @@ via via1 $x $track_y(nis) v
 horizontal m2 $track_y(nis) [expr {$x - 0.16}] [expr {$nis_x + 0.15}]
 vertical m2 $nis_x $track_y(nis) $nis_y 0.3
 via via1 $nis_x $nis_y v
+
+# ----------------------------------------------------------------------------
+# Power-down wiring
+# ----------------------------------------------------------------------------
+
+# Switch sources down to the vss line
+foreach pair {{xmdi xmdt} {xmdr xmdl} {xmdf xmen}} {
+    lassign $pair left_name right_name
+    bridge $left_name $right_name $switch_y
+    set x [expr {([right $left_name] + [left $right_name]) / 2.0}]
+    vertical m1 $x $chan_y(vss) $switch_y 0.3
+    via via1 $x $chan_y(vss) v
+}
+
+# Drains to their lines
+jumper [column_x xmdi left] $switch_y $iref_y
+jumper [column_x xmdr left] $switch_y $track_y(vgrf)
+jumper [column_x xmdl right] $switch_y $track_y(vglo)
+set x [column_x xmdf left]
+via via1 $x $switch_y v
+vertical m2 $x $switch_y $track_y(vgif) 0.3
+
+# vtail from the top plate of XCt
+set x [column_x xmdt right]
+via via1 $x $switch_y v
+via via2 $x $switch_y
+vertical m3 $x $switch_y $feed_y 0.3
+via via3 $x $feed_y
+vertical m4 $x $feed_y [expr {$cap_y + 1.0}] 0.4
+
+# enb bar on the switch gates
+set gate_y [bar_y xmdi top]
+set enb_gap_x [expr {([right xmdf] + [left xmen]) / 2.0}]
+horizontal m1 $gate_y [left xmdi] [expr {$enb_gap_x + 0.16}] 0.23
+via via1 $enb_gap_x $gate_y
+via via2 $enb_gap_x $gate_y
+
+# enb from the inverter drains on m3
+set enb_x [lindex [columns xmep 0] 0]
+foreach {x y} [list [column_x xmen right] $switch_y $enb_x $inverter_y] {
+    via via1 $x $y v
+    via via2 $x $y
+}
+horizontal m3 $switch_y [expr {$enb_gap_x - 0.15}] [expr {$enb_x + 0.15}]
+vertical m3 $enb_gap_x $switch_y $gate_y 0.3
+vertical m3 $enb_x $switch_y $inverter_y 0.3
+
+# en comb on the inverter and pull-up gates
+set en_x0 [expr {[get xmen cx] - 0.145}]
+set en_x1 [expr {[get xmdp cx] + 0.15}]
+horizontal m1 $gate_y $en_x0 $en_x1 0.23
+foreach name {xmep xmdp} {
+    vertical m1 [get $name cx] $gate_y [expr {[bottom $name] - 0.25}] 0.3
+}
+
+# Shared vdd column of the PMOS pair up to the tap, pull-up drain on pgate
+set lift_x [lindex [columns xmdp 1] 0]
+rect m1 [expr {[lindex [columns xmep 1] 0] - 0.115}] [expr {$track_y(pgate) - 0.15}] \
+        [expr {[lindex [columns xmdp 0] 0] + 0.115}] [expr {$track_y(pgate) + 0.15}]
+vertical m1 [expr {([right xmep] + [left xmdp]) / 2.0}] $track_y(pgate) [expr {$rail_y0 + 0.3}] 0.3
+via via1 $lift_x $track_y(pgate) v
 
 # ----------------------------------------------------------------------------
 # IF-bias degeneration chain
@@ -430,14 +532,16 @@ paint_vias
 # ----------------------------------------------------------------------------
 # Ports carry the schematic's order.
 
-line_pin iref  m2 $iref_y [expr {[get xms cx] - 0.16}] [expr {[get xmn1 cx] + 0.16}] 0.3 1
+line_pin iref  m2 $iref_y [expr {[get xms cx] - 0.16}] [expr {[column_x xmdi left] + 0.16}] 0.3 1
 line_pin vtail m4 $tail_y [expr {[get xms cx] - 0.2}] [expr {[lindex $cap(xct) 0] + 2.0}] 0.4 2
 foreach {net index} {vgrf 3 vglo 4 vgif 5} {
     lassign $span($net) x0_net x1_net
     line_pin $net m2 $track_y($net) [expr {$x0_net - 0.16}] [expr {$x1_net + 0.16}] 0.3 $index
 }
-line_pin vdd   m1 [expr {($rail_y0 + $rail_y1) / 2.0}] [expr {$well_x0 + 0.25}] [expr {$well_x1 - 0.25}] 0.6 6
-line_pin vss   m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width 7
+line_pin en    m1 $gate_y $en_x0 $en_x1 0.23 6
+line_pin enb   m3 $switch_y [expr {$enb_gap_x - 0.15}] [expr {$enb_x + 0.15}] 0.3 7
+line_pin vdd   m1 [expr {($rail_y0 + $rail_y1) / 2.0}] [expr {$well_x0 + 0.25}] [expr {$well_x1 - 0.25}] 0.6 8
+line_pin vss   m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width 9
 lassign $span(pgate) x0_net x1_net
 line_pin pgate m2 $track_y(pgate) [expr {$x0_net - 0.16}] [expr {$x1_net + 0.16}] 0.3 {}
 line_pin nx    m2 $track_y(nx) [expr {[column_x xms left] - 0.16}] [expr {[column_x xmc1 right] + 0.16}] 0.3 {}

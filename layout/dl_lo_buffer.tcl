@@ -6,7 +6,10 @@
 # w is the total over the fingers, as in cells/dl_lo_buffer.spice
 set pmos_size    {device pfet_01v8 w 135 l 0.15 nf 25}
 set nmos_size    {w 29.7 l 0.15 nf 6}
+set header_size  {device pfet_01v8 w 260 l 0.15 nf 40}
+set pulldown     {w 1 l 0.15 nf 1}
 set input_cap    {w 24.34 l 24.34}
+set decap        {w 22.2 l 22.2}
 set output_cap   {w 5.35 l 5.35}
 set shunt_cap    {w 4.03 l 4.03}
 set feedback_res {l 12.59 guard 0}
@@ -18,6 +21,18 @@ set sides {
     -1  xmpp  xmnp  dummy_p_left   dummy_n_left   xcip  xcop  xcsp  xrfp  xrgp1  xrgp2
      1  xmpn  xmnn  dummy_p_right  dummy_n_right  xcin  xcon  xcsn  xrfn  xrgn1  xrgn2
 }
+
+# Inverter column metal
+# The generator runs m1 over the whole of every contact column, and the
+# output and supply columns side by side gave most of the output wiring
+# capacitance. Each column keeps m1 over 60% of its length from the end at
+# its own m2 track, so facing columns overlap over a fifth. The bare li adds
+# an estimated 17 ohm a finger on each side, which the extraction (capacitance
+# only) does not see. The generator's drain columns are the even ones, which
+# carry the supply here.
+set column_metal 60
+set pmos_metal   [list viadrn -$column_metal viasrc +$column_metal]
+set nmos_metal   [list viadrn +$column_metal viasrc -$column_metal]
 
 source layout/draw.tcl
 
@@ -49,6 +64,52 @@ proc dummy_block {name} {
             [right $name] [expr {[top $name] + $pad_reach}]
 }
 
+# Unit as placed by place in draw.tcl, with more generator values
+proc unit_place {name size fingers cy mirror values} {
+    global unit well_margin
+    set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
+    set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
+    set values [concat [list w $finger_width l [dict get $size l] nf $fingers guard 0] $values]
+    lassign [generate $name $device $values] x0 y0 x1 y1
+    select cell $name
+    set width [expr {$x1 - $x0}]
+    move w [on_grid [expr {$width / 2.0}]]um
+    move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
+    if {$mirror} {
+        sideways
+    }
+    select clear
+    set margin [expr {$device eq "pfet_01v8" ? $well_margin : 0.0}]
+    set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
+                         nf $fingers mirror $mirror margin $margin]
+    return $width
+}
+
+# Row as placed by row in draw.tcl, each member with its generator values
+proc unit_row {cy members} {
+    global gap
+    set x 0.0
+    foreach member $members {
+        lassign $member name size fingers mirror values
+        set width [unit_place $name $size $fingers $cy $mirror $values]
+        shift $name [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $gap}]
+    }
+    set total [expr {$x - $gap}]
+    foreach member $members {
+        shift [lindex $member 0] [expr {-$total / 2.0}]
+    }
+}
+
+# m3 riser 1 um wide joining two m2 lines, two via2 at each end
+proc riser {x y0 y1} {
+    vertical m3 $x [expr {$y0 - 0.3}] [expr {$y1 + 0.3}] 1.0
+    foreach dx {-0.25 0.25} {
+        via via2 [expr {$x + $dx}] $y0
+        via via2 [expr {$x + $dx}] $y1
+    }
+}
+
 # Distance of a box's far edge from the axis
 proc span {box} {
     lassign $box x0 y0 x1 y1
@@ -67,28 +128,52 @@ set p_half [expr {[dict get $pmos_size w] / double([dict get $pmos_size nf]) / 2
 set n_half [expr {[dict get $nmos_size w] / double([dict get $nmos_size nf]) / 2.0}]
 set row_gap 1.5
 set res_y0  $margin
+set vglo_y  [expr {$res_y0 + 0.4}]
+
+# LO rail header, in two halves beside the NMOS row
+# Its diffusion starts high enough to leave the pull-down and the enb line
+# room above the vglo line. The inverters' well is at vlo, so the header's
+# well keeps the spacing of wells on different nets (nwell.2a). A generated
+# pfet carries 0.5 of well above and below its diffusion.
+set header_half    [expr {[dict get $header_size w] / double([dict get $header_size nf]) / 2.0}]
+set header_fingers [expr {[dict get $header_size nf] / 2}]
+set header_y0   [expr {$vglo_y + 1.675}]
+set well_space  1.27
+set well_height 0.5
+set well_floor  [expr {$header_y0 + 2 * $header_half + $well_height + $well_space + 0.05}]
 
 # Feedback resistors, inp end at the top
 # They are slid out beside the well once the rows stand. Their top terminal
-# sets the height of the inp line, and the rows hang below it.
+# sets the height of the inp line, and the rows hang below it, lifted with
+# the resistors where the header needs it.
 foreach {sign rf} {-1 xrfp 1 xrfn} {
     set rf_box($sign) [side_passive $rf res_high_po_0p69 $feedback_res $sign inner 0 $res_y0 0]
 }
 set inp_y [expr {[lindex $rf_box(-1) 3] - $terminal_mid}]
 set cy_p [expr {$inp_y - $line_pitch - $pad_offset - $p_half}]
-set cy_n [expr {$cy_p - $p_half - $row_gap - $n_half}]
+set lift [expr {max(0.0, ceil(($well_floor - ($cy_p - $p_half - 0.5)) / 0.005) * 0.005)}]
+foreach sign {-1 1} rf {xrfp xrfn} {
+    select cell $rf
+    move n [on_grid $lift]um
+    select clear
+    lassign $rf_box($sign) x0 y0 x1 y1
+    set rf_box($sign) [list $x0 [expr {$y0 + $lift}] $x1 [expr {$y1 + $lift}]]
+}
+set inp_y [expr {$inp_y + $lift}]
+set cy_p  [expr {$cy_p + $lift}]
+set cy_n  [expr {$cy_p - $p_half - $row_gap - $n_half}]
 
 # Inverter rows, p and n units mirrored about the axis, dummies at the ends
-row $cy_p [list \
-    [list dummy_p_left $pmos_size 1 0] \
-    [list xmpp $pmos_size [dict get $pmos_size nf] 0] \
-    [list xmpn $pmos_size [dict get $pmos_size nf] 1] \
-    [list dummy_p_right $pmos_size 1 1]]
-row $cy_n [list \
-    [list dummy_n_left $nmos_size 1 0] \
-    [list xmnp $nmos_size [dict get $nmos_size nf] 0] \
-    [list xmnn $nmos_size [dict get $nmos_size nf] 1] \
-    [list dummy_n_right $nmos_size 1 1]]
+unit_row $cy_p [list \
+    [list dummy_p_left $pmos_size 1 0 {}] \
+    [list xmpp $pmos_size [dict get $pmos_size nf] 0 $pmos_metal] \
+    [list xmpn $pmos_size [dict get $pmos_size nf] 1 $pmos_metal] \
+    [list dummy_p_right $pmos_size 1 1 {}]]
+unit_row $cy_n [list \
+    [list dummy_n_left $nmos_size 1 0 {}] \
+    [list xmnp $nmos_size [dict get $nmos_size nf] 0 $nmos_metal] \
+    [list xmnn $nmos_size [dict get $nmos_size nf] 1 $nmos_metal] \
+    [list dummy_n_right $nmos_size 1 1 {}]]
 
 # n-well ties at the PMOS row ends, one well over the row
 set tap_x0 [expr {[right dummy_p_right] + 0.5}]
@@ -102,7 +187,7 @@ set xo_x     [expr {$rf_inner + 0.69 + 0.6}]
 set cop_inner [expr {$xo_x + 1.7}]
 
 set p_xo_y [expr {$cy_p - 1.5}]
-set vdd_y  [expr {$cy_p + 1.5}]
+set vlo_y  [expr {$cy_p + 1.5}]
 set n_xo_y [expr {$cy_n + 1.25}]
 set vss_y  [expr {$cy_n - 1.25}]
 
@@ -139,9 +224,20 @@ foreach {sign rf} {-1 xrfp 1 xrfn} {
     set rf_box($sign) [list [expr {$x0 + $sign * $rf_inner}] $y0 [expr {$x1 + $sign * $rf_inner}] $y1]
 }
 
+# Rail decoupling above the input caps, bottom-plate strips outward
+# The bottom plates keep 1.2 from the lop and lon tabs (capm.2b), and the
+# gap between the pair keeps the via stack to the top plates 1.2 from the
+# bottom plates (capm.2b_a) and 1.34 from the top plates (capm.11).
+set decap_y [expr {[lindex $cip_box(1) 3] + 1.7}]
+set decap_gap 1.5
+foreach {sign cd} {-1 xcdp 1 xcdn} {
+    set cd_box($sign) [side_passive $cd cap_mim_m3_1 $decap $sign inner $decap_gap $decap_y \
+                           [expr {$sign < 0}]]
+}
+
 # Ring edges
 set edge [expr {[span $rv_box(1)] + $margin}]
-set ring_top [expr {max([lindex $rv_box(1) 3], [lindex $cip_box(1) 3]) + $margin}]
+set ring_top [expr {max([lindex $rv_box(1) 3], [lindex $cd_box(1) 3]) + $margin}]
 
 # ----------------------------------------------------------------------------
 # n-well and dummies
@@ -154,7 +250,7 @@ rect nwell [expr {-$well_x}] $well_y0 $well_x $well_y1
 foreach {sign mp mn dp dn ci co cs rf rl rv} $sides {
     tap_strip nsd [expr {$sign * $tap_x0}] [bottom $dp] [expr {$sign * $tap_x1}] [top $dp]
 
-    # PMOS dummies on vdd through the tap, NMOS dummies on the ring
+    # PMOS dummies on vlo through the tap, NMOS dummies on the ring
     dummy_block $dp
     set outer [expr {$sign < 0 ? [left $dp] : [right $dp]}]
     rect m1 $outer [expr {$cy_p - 0.3}] [expr {$sign * $tap_x0}] [expr {$cy_p + 0.3}]
@@ -165,7 +261,7 @@ foreach {sign mp mn dp dn ci co cs rf rl rv} $sides {
 # ----------------------------------------------------------------------------
 # Inverter wiring
 # ----------------------------------------------------------------------------
-# Sources take the even columns. The PMOS rows put vdd above their drains
+# Sources take the even columns. The PMOS rows put vlo above their drains
 # and the NMOS rows put vss below theirs, so the drain lines meet between
 # the rows without crossing a supply.
 
@@ -179,9 +275,9 @@ set p_x1 [expr {[right dummy_p_right] - 0.15}]
 set n_x0 [expr {[left dummy_n_left] + 0.15}]
 set n_x1 [expr {[right dummy_n_right] - 0.15}]
 
-track $vdd_y $p_x0 $p_x1 [concat [get dummy_p_left cx] [get dummy_p_right cx] \
+track $vlo_y $p_x0 $p_x1 [concat [get dummy_p_left cx] [get dummy_p_right cx] \
                               [columns xmpp 0] [columns xmpn 0]]
-horizontal m2 $vdd_y $p_x0 $p_x1 $supply_width
+horizontal m2 $vlo_y $p_x0 $p_x1 $supply_width
 track $vss_y $n_x0 $n_x1 [concat [get dummy_n_left cx] [get dummy_n_right cx] \
                               [columns xmnp 0] [columns xmnn 0]]
 horizontal m2 $vss_y $n_x0 $n_x1 $supply_width
@@ -212,6 +308,78 @@ foreach {sign mp mn dp dn ci co cs rf rl rv} $sides {
     centred m3 $x $inp_y 0.6 0.6
     vertical m4 $x $inp_y [expr {[lindex $cip_box($sign) 1] + 1.5}] 0.4
 }
+
+# ----------------------------------------------------------------------------
+# LO rail header
+# ----------------------------------------------------------------------------
+# Each half stands in a well of its own at vdd. Drains take the odd columns,
+# on an m2 track at the top, and rise on m3 to the vlo track. The halves
+# share vdd on m3 and enb on m2 below the NMOS row.
+
+set cy_h  [expr {$header_y0 + $header_half}]
+set vdd_y [expr {$cy_h - 1.5}]
+set hlo_y [expr {$cy_h + 1.5}]
+
+foreach {sign name dn} {-1 header_left dummy_n_left 1 header_right dummy_n_right} {
+    set width [unit_place $name $header_size $header_fingers $cy_h [expr {$sign > 0}] {}]
+    set near [expr {$sign < 0 ? -[left $dn] : [right $dn]}]
+    shift $name [expr {$sign * ($near + 0.4 + $width / 2.0)}]
+    gate_bars $name
+
+    # Well tap outside the gate strip
+    set outer [expr {$sign < 0 ? [left $name] : [right $name]}]
+    set inner [expr {$sign < 0 ? [right $name] : [left $name]}]
+    set tap_in  [expr {$outer + $sign * 0.6}]
+    set tap_out [expr {$outer + $sign * 1.2}]
+    set tap_x   [expr {($tap_in + $tap_out) / 2.0}]
+    tap_strip nsd $tap_in [bottom $name] $tap_out [top $name]
+    rect nwell [expr {$tap_out + $sign * 0.18}] [expr {[bottom $name] - $well_height}] \
+               $inner [expr {[top $name] + $well_height}]
+
+    # Source and drain tracks
+    track $vdd_y $tap_x $inner [concat $tap_x [columns $name 0]]
+    horizontal m2 $vdd_y $tap_x $inner $supply_width
+    set header_vdd($sign) [list $tap_x $inner]
+    track $hlo_y [left $name] [right $name] [columns $name 1]
+    horizontal m2 $hlo_y [left $name] [right $name] $supply_width
+
+    # Risers to the vlo track
+    set cx [get $name cx]
+    foreach dx {-0.25 0.25} {
+        riser [expr {$cx + $dx * $width}] $hlo_y $vlo_y
+    }
+
+    # Gate tap for the enb line, and the vdd link
+    via via1 $cx [bar_y $name bottom]
+    set link_x($sign) [expr {$inner + $sign * 0.6}]
+    foreach dx {-0.25 0.25} {
+        via via2 [expr {$link_x($sign) + $dx}] $vdd_y
+    }
+}
+set enb_y [bar_y header_left bottom]
+horizontal m2 $enb_y [get header_left cx] [get header_right cx] 0.3
+horizontal m3 $vdd_y [expr {$link_x(-1) - 0.5}] [expr {$link_x(1) + 0.5}] 1.0
+
+# Rail pull-down under the left half, gate contact at the top only
+# The gate rises on m1 to the header's bottom bar, the source drops to the
+# ring and the drain rises on m3 to the header's drain track. With one gate
+# contact the generated box is uneven, and the pad sits 0.62 above the
+# unit's centre. The drain's via stack stands clear of the vglo line.
+unit_place xmhd $pulldown 1 [expr {$margin + [dict get $pulldown w] / 2.0}] 0 {botc 0}
+shift xmhd [get header_left cx]
+set cx [get xmhd cx]
+set cy [get xmhd cy]
+vertical m1 $cx [expr {$cy + 0.55}] $enb_y 0.29
+set x [lindex [columns xmhd 0] 0]
+rect m1 [expr {$x - 0.115}] -0.3 [expr {$x + 0.115}] $cy
+set x [lindex [columns xmhd 1] 0]
+set pulldown_y [expr {$vglo_y + 0.5}]
+set pulldown_x [expr {$cx + 0.75}]
+rect m1 [expr {$x - 0.115}] [expr {$pulldown_y - 0.45}] [expr {$pulldown_x + 0.2}] [expr {$pulldown_y - 0.05}]
+via via1 $pulldown_x $pulldown_y
+via via2 $pulldown_x $pulldown_y
+vertical m3 $pulldown_x $pulldown_y $hlo_y 0.4
+via via2 $pulldown_x $hlo_y
 
 # ----------------------------------------------------------------------------
 # Couplings and bias
@@ -273,9 +441,16 @@ foreach {sign mp mn dp dn ci co cs rf rl rv} $sides {
     rect m3 {*}$lo_tab($sign)
 }
 
+# Decap top plates to vlo by an m2 spine on the axis, between the input caps
+set stack_y [expr {$decap_y + 2.0}]
+vertical m2 0 $vlo_y $stack_y 0.8
+via via2 0 $stack_y
+via via3 0 $stack_y
+centred m3 0 $stack_y 0.6 0.6
+horizontal m4 $stack_y [expr {-$decap_gap - 1.0}] [expr {$decap_gap + 1.0}] 1.0
+
 # vglo along the bottom on m2, joining the bias pairs' outer segments
 # It runs low in the terminals, clear of the lbp vias above it.
-set vglo_y [expr {$res_y0 + 0.4}]
 horizontal m2 $vglo_y $vglo_x(-1) $vglo_x(1) 0.3
 foreach sign {-1 1} {
     via via1 $vglo_x($sign) $vglo_y v
@@ -284,6 +459,16 @@ foreach sign {-1 1} {
 # ----------------------------------------------------------------------------
 # Substrate ring
 # ----------------------------------------------------------------------------
+
+# Decap bottom plates up to the ring from their outer strips
+foreach sign {-1 1} {
+    lassign $cd_box($sign) bx0 by0 bx1 by1
+    set x [expr {$sign < 0 ? $bx0 + 0.5 : $bx1 - 0.5}]
+    set ring_y [expr {$ring_top + $ring_width / 2.0}]
+    vertical m3 $x [expr {$by1 - 1.0}] [expr {$ring_y + 0.3}] 0.6
+    via via2 $x $ring_y
+    via via1 $x $ring_y
+}
 
 lassign [close_cell $edge $ring_top] x0 y0 x1 y1
 
@@ -301,8 +486,10 @@ pin fbn   m1 {*}$fb_terminal(1) 6
 pin lbp   m4 {*}$lb_strip(-1) 7
 pin lbn   m4 {*}$lb_strip(1) 8
 line_pin vglo m2 $vglo_y $vglo_x(-1) $vglo_x(1) 0.3 9
-line_pin vdd  m2 $vdd_y $p_x0 $p_x1 $supply_width 10
-line_pin vss  m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width 11
+line_pin enb  m2 $enb_y [get header_left cx] [get header_right cx] 0.3 10
+line_pin vdd  m2 $vdd_y {*}$header_vdd(-1) $supply_width 11
+line_pin vss  m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width 12
+pin vlo m2 $p_x0 [expr {$vlo_y - $supply_width / 2.0}] $p_x1 [expr {$vlo_y + $supply_width / 2.0}]
 pin inp m2 [expr {-$rf_inner - 0.345}] [expr {$inp_y - 0.15}] [get xmpp cx] [expr {$inp_y + 0.15}]
 pin inn m2 [get xmpn cx] [expr {$inp_y - 0.15}] [expr {$rf_inner + 0.345}] [expr {$inp_y + 0.15}]
 

@@ -4,7 +4,8 @@
 
 from .errors import MeasureError
 from .figures import (TwoTone, conversion_gain_db, iip3_dbm, lo_isolation_db,
-                      mean_power_mw, two_tone_frequencies)
+                      mean_power_mw, total_power_mw,
+                      two_tone_frequencies)
 from .loop import phase_margin_deg
 from .quadrature import (FLIPPED_NOTE, Quadrature, image_rejection, quadrature,
                          sidebands)
@@ -18,5 +19,5 @@ __all__ = [
     "conversion_gain_db", "figure_line", "iip3_dbm", "image_rejection",
     "lo_isolation_db", "mean_power_mw", "phase_margin_deg", "print_figures",
     "quadrature", "read_record", "settle_time", "sidebands", "tone",
-    "two_tone_frequencies",
+    "total_power_mw", "two_tone_frequencies",
 ]

@@ -130,3 +130,12 @@ def mean_power_mw(record, supply_current, vdd, start, window, period):
                            f"{power:.6g} mW, so the supply absorbs power "
                            f"(wrong source or wrong sign)")
     return float(power)
+
+
+def total_power_mw(record, supply_currents, vdd, start, window, period):
+    """Sum of mean_power_mw over several supplies at the same `vdd`, such as
+    the IP's own supply and the reference current's."""
+    if not supply_currents:
+        raise MeasureError("no supply current is named")
+    return sum(mean_power_mw(record, name, vdd, start, window, period)
+               for name in supply_currents)

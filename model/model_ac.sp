@@ -12,7 +12,7 @@ ${models}
 
 Vdd     vdd  0 {vdd}
 Iaref   vdd  aref ${iref}
-Xabias  aref avtail avgrf avglo avgif vdd 0                           dl_bias
+Xabias  aref avtail avgrf avglo avgif vdd aenb vdd 0                           dl_bias
 Xarf    arfp arfn agp agn avgrf 0                                     dl_rf_input
 Ealbp   albp 0 vol='v(avglo) + lo_peak'
 Valbn   albn 0 0

@@ -12,7 +12,7 @@ Vdd     vdd  0 {vdd}
 * the model carries the quad-drain voltage to them by the AC run.
 
 Iiref   vdd  iref ${iref}
-Xibias  iref ivtail ivgrf ivglo ivgif vdd 0                           dl_bias
+Xibias  iref ivtail ivgrf ivglo ivgif vdd ienb vdd 0                           dl_bias
 Eirgp   irgp 0 vol='v(ivgrf)'
 Eirgn   irgn 0 vol='v(ivgrf)'
 Eilbp   ilbp 0 vol='v(ivglo) + lo_peak'

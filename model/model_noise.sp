@@ -12,7 +12,7 @@ ${models}
 Vdd     vdd  0 {vdd}
 
 * Frozen copy
-Xnbias  nref nvtail nvgrf nvglo nvgif vdd 0                      dl_bias
+Xnbias  nref nvtail nvgrf nvglo nvgif vdd nenb vdd 0                      dl_bias
 Xnrf    nrfp nrfn ngp ngn nvgrf 0                                dl_rf_input
 Xncore  ngp ngn nvtail nlbp nlbn nqp nqn nigp nign nifp nifn nisp nisn 0  dl_core
 Xnloads nqp nqn nigp nign nvgif nifp nifn nisp nisn vdd 0             dl_loads

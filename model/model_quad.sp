@@ -10,7 +10,7 @@ ${models}
 Vdd     vdd  0 {vdd}
 
 Iqref   vdd  qref ${iref}
-Xqbias  qref qvtail qvgrf qvglo qvgif vdd 0                           dl_bias
+Xqbias  qref qvtail qvgrf qvglo qvgif vdd qenb vdd 0                           dl_bias
 Vqrf    qrf  0 ${rf_offset}
 Eqgp    qgp  0 vol='v(qvgrf) + v(qrf)/2'
 Eqgn    qgn  0 vol='v(qvgrf) - v(qrf)/2'

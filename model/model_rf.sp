@@ -14,7 +14,7 @@ Vdd     vdd  0 {vdd}
 * one side of the pair.
 
 Ipref   vdd  pref ${iref}
-Xpbias  pref pvtail pvgrf pvglo pvgif vdd 0                           dl_bias
+Xpbias  pref pvtail pvgrf pvglo pvgif vdd penb vdd 0                           dl_bias
 Vprf    prf  0 0
 Epgp    pgp  0 vol='v(pvgrf) + v(prf)/2'
 Epgn    pgn  0 vol='v(pvgrf) - v(prf)/2'

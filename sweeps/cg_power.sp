@@ -11,7 +11,7 @@ cg_power sweep
 
 * Probes
 * Nets named in CORE of benches/cg_post.py
-.save i(vdd) v(rfp) v(rfn) v(ifp) v(ifn)
+.save i(vdd) i(vref) v(rfp) v(rfn) v(ifp) v(ifn)
 .save v(xdut.gp) v(xdut.gn) v(xdut.vtail) v(xdut.lbp) v(xdut.lbn)
 .save v(xdut.qp) v(xdut.qn) v(xdut.igp) v(xdut.ign) v(xdut.isp) v(xdut.isn)
 .save v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)
@@ -20,7 +20,7 @@ cg_power sweep
 set wr_singlescale
 set wr_vecnames
 tran 1p 60n 0 2p
-wrdata cg_power.data i(vdd) v(rfp) v(rfn) v(ifp) v(ifn)
+wrdata cg_power.data i(vdd) i(vref) v(rfp) v(rfn) v(ifp) v(ifn)
 + v(xdut.gp) v(xdut.gn) v(xdut.vtail) v(xdut.lbp) v(xdut.lbn)
 + v(xdut.qp) v(xdut.qn) v(xdut.igp) v(xdut.ign) v(xdut.isp) v(xdut.isn)
 + v(xdut.xcore.tail) v(xdut.xcore.sp) v(xdut.xcore.sn)

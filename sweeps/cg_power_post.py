@@ -12,19 +12,23 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from cg_post import CORE, gain_db, vds_min
-from measure import MeasureError, mean_power_mw, print_figures, read_record
+from measure import MeasureError, total_power_mw, print_figures, read_record
 
 START  = 50e-9
 WINDOW = 10e-9
 F_RF   = 2.4e9
 F_LO   = 2.3e9
 
+# The IP's own supply and the reference current's
+SUPPLIES = ("i(vdd)", "i(vref)")
+
 
 def main():
     record = read_record(Path(os.environ["SIGNOFF_DIR"]) / "cg_power.data")
     record.transient()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    power = mean_power_mw(record, "i(vdd)", vdd, START, WINDOW, 1 / F_LO)
+    power = total_power_mw(record, SUPPLIES, vdd, START, WINDOW,
+                           1 / F_LO)
     figures = {"cg_2g4_db": gain_db(record, F_RF),
                "quad_gain_2g4_db": gain_db(record, F_RF,
                                            ("xdut.qp", "xdut.qn")),

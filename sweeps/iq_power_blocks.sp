@@ -7,17 +7,20 @@ iq_power_blocks sweep
 * path carry its IF pair and half the sub-tail current, so the currents are
 * split by the returns: the sub-tail returns through dl_core_iq's vss and
 * each IF pair through its degeneration in its own dl_loads_iq.
+* The LO inverters and the phase gates share the rail vlo behind the header,
+* so vdd_lo feeds both. Vph carries the phase gates' rail current alone.
 
 .param a_rf=14.142m f_rf=2.4g a_lo=0.4472 f_lo=2.3g
 
 * Mixer copy
 * The wiring and wire loads follow the top cell.
-Xbias  iref vtail vgrf vglo vgif vdd_bias 0                          dl_bias
+Xbias  iref vtail vgrf vglo vgif vdd_bias enb vdd_bias 0              dl_bias
 Xrf    rfp rfn gp gn vgrf 0                                           dl_rf_input
-Xlo    loip loin loqp loqn xip xin xqp xqn xip xin xqp xqn vdd_lo 0   dl_lo_iq
-Xph    xip xin xqp xqn g0 g90 g180 g270 vglo vdd_ph 0                 dl_lo_phases
+Xlo    loip loin loqp loqn xip xin xqp xqn xip xin xqp xqn enb vlo vdd_lo 0
++                                                                     dl_lo_iq
+Xph    xip xin xqp xqn g0 g90 g180 g270 vglo vlo_ph 0                 dl_lo_phases
 Xcore  gp gn vtail g0 g90 g180 g270 qip qin qqp qqn igip igin igqp igqn
-+      ifip ifin ifqp ifqn isip isin isqp isqn ret_core              dl_core_iq
++      ifip ifin ifqp ifqn isip isin isqp isqn ret_core               dl_core_iq
 Xloadi qip qin igip igin vgif ifip ifin isip isin vdd_loadi ret_loadi dl_loads_iq
 Xloadq qqp qqn igqp igqn vgif ifqp ifqn isqp isqn vdd_loadq ret_loadq dl_loads_iq
 
@@ -51,11 +54,12 @@ Cwire_bias  vtail 0 10f
 Cwire_grf   vgrf  0 10f
 Cwire_glo   vglo  0 15f
 Cwire_gif   vgif  0 15f
+Cwire_enb   enb   0 15f
 
 * Supplies and returns
 Vbias     vdd_bias  0 {vdd}
 Vlo       vdd_lo    0 {vdd}
-Vph       vdd_ph    0 {vdd}
+Vph       vlo_ph    vlo 0
 Vloadi    vdd_loadi 0 {vdd}
 Vloadq    vdd_loadq 0 {vdd}
 Vref      vdd_ref   0 {vdd}

@@ -37,18 +37,25 @@ def main():
         raise MeasureError(f"{record.path}: returns of {rf:.6g}, {if_i:.6g} and "
                            f"{if_q:.6g} mW do not add up to the loads' {loads:.6g} mW")
 
+    # The inverters and the phase gates draw from vdd through the one header.
+    # Each share is its rail current at vdd, so the header's loss is split
+    # between them.
     bias = supply("i(vbias)") + supply("i(vref)")
-    lo_buffer = supply("i(vlo)")
-    lo_phases = supply("i(vph)")
+    lo_chain = supply("i(vlo)")
+    phases_share = supply("i(vph)")
+    if phases_share >= lo_chain:
+        raise MeasureError(f"{record.path}: the phase gates' {phases_share:.6g} mW is "
+                           f"not part of the LO chain's {lo_chain:.6g} mW")
     print_figures({
-        "bias_mw":       bias,
-        "lo_buffer_mw":  lo_buffer,
-        "lo_phases_mw":  lo_phases,
-        "rf_stage_mw":   rf,
-        "if_stage_i_mw": if_i,
-        "if_stage_q_mw": if_q,
-        "total_mw":      bias + lo_buffer + lo_phases + loads,
-        "tail_ma":       rf / vdd,
+        "bias_mw":                bias,
+        "lo_chain_mw":            lo_chain,
+        "lo_inverters_share_mw":  lo_chain - phases_share,
+        "lo_phases_share_mw":     phases_share,
+        "rf_stage_mw":            rf,
+        "if_stage_i_mw":          if_i,
+        "if_stage_q_mw":          if_q,
+        "total_mw":               bias + lo_chain + loads,
+        "tail_ma":                rf / vdd,
     })
 
 

@@ -12,9 +12,9 @@ power by block sweep
 
 * Mixer copy
 * The wiring and wire loads follow the top cell.
-Xbias  iref vtail vgrf vglo vgif vdd_bias 0                   dl_bias
-Xrf    rfp rfn gp gn vgrf 0                                    dl_rf_input
-Xlo    lop lon xop xon xop xon lbp lbn vglo vdd_lo 0           dl_lo_buffer
+Xbias  iref vtail vgrf vglo vgif vdd_bias enb vdd_bias 0           dl_bias
+Xrf    rfp rfn gp gn vgrf 0                                        dl_rf_input
+Xlo    lop lon xop xon xop xon lbp lbn vglo enb vdd_lo 0           dl_lo_buffer
 Xcore  gp gn vtail lbp lbn qp qn igp ign ifp ifn isp isn ret_core  dl_core
 Xloads qp qn igp ign vgif ifp ifn isp isn vdd_loads ret_loads      dl_loads
 
@@ -36,6 +36,7 @@ Cwire_bias vtail 0 10f
 Cwire_grf  vgrf  0 10f
 Cwire_glo  vglo  0 10f
 Cwire_gif  vgif  0 10f
+Cwire_enb  enb   0 10f
 
 * Supplies and returns
 Vbias     vdd_bias  0 {vdd}
