@@ -20,11 +20,12 @@ The top cell dome_ladder wires five leaf cells and holds the estimated wire
 loads between them.
 
 ```
-          iref
-           |
+      en  iref
+       |   |
       +---------+ vtail vgrf vglo vgif
       | dl_bias |-----------------------------------+
       +---------+                                   |
+           | enb (LO rail header)                   |
 rfp o--+-------------+ gp,gn  +---------------------+--------+
 rfn o--| dl_rf_input |------->| dl_core                      |--o ifp
        +-------------+        |  sub-tail, RF pair, quad,    |--o ifn   (1k || 0.5p)
@@ -46,6 +47,7 @@ The pins of the top cell are listed in the following table.
 | lop, lon | input | LO, 0 dBm from 50 ohm a side, AC-coupled inside |
 | ifp, ifn | output | IF, into 1 kohm and 0.5 pF differential |
 | iref | input | 100 uA into the pin; sets the sub-tail current (TCT setting) |
+| en | input | Enable, 1.8 V CMOS, high is on; low powers the mixer down |
 
 ## 2. Results
 
@@ -144,11 +146,12 @@ and dl_rf_input are reused unchanged and simulated from their layouts. The
 quadrature cells are schematics with the top cell's estimated wire loads.
 
 ```
-          iref
-           |
+      en  iref
+       |   |
       +---------+ vtail vgrf vglo vgif
       | dl_bias |---------------------------------------------+
       +---------+                                             |
+           | enb (LO rail header)                             |
 rfp o--+-------------+ gp,gn  +-------------------------------+--+
 rfn o--| dl_rf_input |------->| dl_core_iq                       |--o ifip, ifin
        +-------------+        |  sub-tail, RF pair,              |--o ifqp, ifqn
@@ -170,7 +173,7 @@ pins doubled, as listed in the following table.
 | loqp, loqn | input | LO, Q phase, lagging I by 90 degrees |
 | ifip, ifin | output | IF, I path, into 1 kohm and 0.5 pF differential |
 | ifqp, ifqn | output | IF, Q path, into 1 kohm and 0.5 pF differential |
-| vdd, vss, rfp, rfn, iref | | as in dome_ladder |
+| vdd, vss, rfp, rfn, iref, en | | as in dome_ladder |
 
 The rows of signoff/dome_ladder_iq.toml are the project's own, with the
 single mixer's limits per path. The figures below come from `signoff run
