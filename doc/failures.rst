@@ -325,6 +325,19 @@ the scale among the other vectors in name order, and the record reader
 refused it as a second scale. ``wrdata ... allv`` writes every node voltage
 with the scale once, and the two supply currents are named after it.
 
+2.16 Planted faults stale after the pin en
+------------------------------------------
+
+The clean-clone CI run at commit 3f5204b ended in SIGNOFF FAIL for
+dome_ladder and dome_ladder_iq, because the patches of the planted faults
+if_sources_joined and iq_phases_crossed quote the top cells' lines around
+their change, and those lines had gained en and enb. ``patch`` refused
+them, and signoff reported each fault as an error, not as caught. The work
+tree's own runs had sampled single benches only, never the fault check.
+Both patches now quote the new lines, and each patch of tests/faults was
+applied to a copy of the committed tree with ``patch -p1`` before the next
+CI run.
+
 3. Attempts at missed limits
 ============================
 

@@ -2,9 +2,13 @@
 # ----------------------------------------------------------------------------
 # run_times.py  per-run times of the last signoff run
 # ----------------------------------------------------------------------------
-# Reads the run folders that `signoff run` leaves in build/signoff/NAME/spec
-# and prints a Markdown table of wall-clock seconds a run, from the start of
-# ngspice to the end of the post script.
+# python3 doc/run_times.py NAME [SIGNOFF_FOLDER]
+# Reads the run folders that `signoff run` leaves in SIGNOFF_FOLDER/NAME
+# (default build/signoff) and prints a Markdown table of wall-clock seconds
+# a run, from the start of ngspice to the end of the post script: each bench
+# of the spec check, then each planted fault's reruns. Extraction, DRC and
+# LVS are not counted. The last line gives the sum in core-minutes, each run
+# holding one core.
 
 import sys
 from pathlib import Path
@@ -23,18 +27,34 @@ def seconds(folder):
     return end.stat().st_mtime - start.stat().st_mtime
 
 
-def main(name="dome_ladder"):
-    spec = ROOT / "build" / "signoff" / name / "spec"
-    if not spec.is_dir():
-        raise SystemExit(f"{spec}: no signoff run to read")
-    print("| Bench | Runs | Longest run (s) | Core-seconds |")
-    print("|---|---|---|---|")
-    total = 0.0
+def bench_rows(spec, label=""):
+    rows = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         times = [seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()]
-        total += sum(times)
-        print(f"| {bench.name} | {len(times)} | {max(times):.0f} | {sum(times):.0f} |")
-    print(f"| all | | | {total:.0f} |")
+        if not times:
+            raise SystemExit(f"{bench}: no run")
+        rows.append((f"{bench.name}{label}", len(times), max(times), sum(times)))
+    return rows
+
+
+def main(name="dome_ladder", folder="build/signoff"):
+    top = ROOT / folder / name
+    spec = top / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"{spec}: no signoff run to read")
+    rows = bench_rows(spec)
+    faults = top / "faults"
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        reruns = fault / "run" / "spec"
+        if not reruns.is_dir():
+            raise SystemExit(f"{fault}: the fault ran no bench")
+        rows += bench_rows(reruns, f" (fault {fault.name})")
+    print("| Bench | Runs | Longest run (s) | Core-seconds |")
+    print("|---|---|---|---|")
+    for bench, runs, longest, total in rows:
+        print(f"| {bench} | {runs} | {longest:.0f} | {total:.0f} |")
+    total = sum(row[3] for row in rows)
+    print(f"| all, {total / 60:.1f} core-minutes | | | {total:.0f} |")
 
 
 if __name__ == "__main__":
