@@ -136,8 +136,10 @@ linearity: layout
 	@$(call record,linearity STAGE=$(STAGE),linearity_$(STAGE),$(SWEEPS),gain two_tone,$(subst $(space),$(comma),$(CORNERS) $(CROSSINGS)),-j $(JOBS) --out build/sweeps/linearity)
 
 # IIP3 against tone power at every locked corner, on the extracted cells. The
-# IM3 slope between the points shows where the -20 dBm row sits near a
-# cancellation.
+# IM3 slope between the points shows whether the -20 dBm row sits near a
+# cancellation. Each run lasts 200 ns and is read from 150 ns, later than the
+# row's bench, because the weakest IM3 products sit under the settling tail
+# of 50 to 100 ns (benches/iip3_post.py).
 TONE_POWERS := -35,-30,-25,-20,-15
 
 iip3-power: layout

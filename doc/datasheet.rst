@@ -15,18 +15,21 @@ pin iref, and that current sets the pair's overdrive and with it the
 linearity. An NMOS quad commutates the pair's current into poly loads. It
 is driven by a self-biased CMOS LO buffer that is AC-coupled to the quad
 gates. An IF pair, degenerated and loaded by like poly resistors, drives
-the 1 kohm and 0.5 pF differential IF load. The mixer uses nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 alone.
+the 1 kohm and 0.5 pF differential IF load. Pin en powers the mixer down:
+with en low every bias line is held at vss and a PMOS header takes the LO
+buffer's supply away (section 8). The mixer uses nfet_01v8, pfet_01v8,
+res_high_po and cap_mim_m3_1 alone.
 
 The blocks and the nets between them are shown below.
 
 ::
 
-          iref
-           |
+      en  iref
+       |   |
       +---------+ vtail vgrf vglo vgif
       | dl_bias |-----------------------------------+
       +---------+                                   |
+           | enb (LO rail header)                   |
  rfp o--+-------------+ gp,gn  +--------------------+---------+
  rfn o--| dl_rf_input |------->| dl_core                      |--o ifp
         +-------------+        |  sub-tail, RF pair, quad,    |--o ifn
@@ -51,6 +54,7 @@ rfp, rfn   input      RF, terminated in 50 ohm a side to vss, AC-coupled inside
 lop, lon   input      LO, AC-coupled inside, no termination
 ifp, ifn   output     IF, for 1 kohm in parallel with 0.5 pF, differential
 iref       input      Reference current into the pin, 100 uA, sets the sub-tail
+en         input      Enable, 1.8 V CMOS, high is on; low powers the mixer down
 =========  =========  ===========================================================
 
 3. Operating conditions
@@ -68,6 +72,7 @@ RF source             50 ohm a side, differential, 1 to 3 GHz
 LO source             50 ohm a side, differential, 0 dBm available, 100 MHz below the RF
 IF load               1 kohm in parallel with 0.5 pF, differential
 iref                  100 uA (sub-tail 2.0 mA)
+en                    high (vdd), but in section 8
 ====================  ==========================================================
 
 The five sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
@@ -87,21 +92,27 @@ extracted" is the whole mixer with every leaf cell simulated from the
 netlist extracted from its layout (capacitance only) and the top cell's
 estimated loads on the nets between cells, "dl_X extracted" is that cell's
 own configuration of kind analog with the other cells as schematics, and
-"model" is the behavioural model of section 9. The last five rows are the
+"model" is the behavioural model of section 10. The last five rows are the
 project's own rows on the drawn cells, whose limits are those of the
 specification or of the locked rows, except S11, for which the
-specification sets none.
+specification sets none. The power-down rows (pd_current to shut_down) are
+the project's own, and section 8 gives their figures. iip3_model_ss_cold,
+model_agreement_tt and pd_current_tt are one-corner copies of their rows,
+at which the planted faults aim.
 
 .. include:: tables/rows.rst
 
-The stretch row nf_dsb is unmet after three recorded attempts (section 6).
+The stretch row nf_dsb is unmet after three recorded attempts (section 6),
+and the power-down row pd_stress at ff_cold after three (section 8).
 
 5. Curves
 =========
 
-The curves and the sweeps of sections 5 to 7 and 9 are records of make
-targets kept in sweeps/results. Power by block (section 7) and S11
-(section 5.4) were run again with every cell extracted. The others were
+The curves and the sweeps of sections 5 to 7 and 10 are records of make
+targets kept in sweeps/results. Power by block (section 7) and IIP3
+against tone power (section 5.5) were run with power-down in place and
+every cell extracted, and S11 (section 5.4) with every cell extracted
+before power-down, which does not touch the RF input. The others were
 recorded with only the core extracted and the first LO inverters (150 and
 33 um, 10% wider than now), and were not run again after the other cells
 were drawn. The rows of section 4 are the figures of the drawn mixer.
@@ -239,6 +250,37 @@ at every corner (``make lo-leak``, LO at 2.3 GHz, power into the two 50 ohm
 RF sources), and 80.5 dB or more over the 10 mismatch samples at tt
 (``make lo-leak-mismatch``).
 
+5.5 IIP3 against tone power
+---------------------------
+
+IIP3 on the transistors for two tones of -35 to -15 dBm each at 2.40 and
+2.42 GHz, LO at 2.30 GHz (``make iip3-power``, every cell extracted,
+run on 2026-12-24 on the circuits of commit 6809085 with the 200 ns sweep
+deck), is listed in the following
+table in dBm. Each run lasts 200 ns and is read from 150 ns, because the
+IM3 products at -35 dBm lie about 70 dB under the tones and the mixer's
+settling tail before 100 ns leaks into the lower product's bin (failure
+notes, section 2.17). The small-signal IIP3 is the figure at -35 dBm.
+
+==============  ======  ======  ======  ======  ======
+Tones (dBm)     -35     -30     -25     -20     -15
+==============  ======  ======  ======  ======  ======
+tt              +2.38   +2.39   +2.38   +2.34   +2.22
+ss_cold         +0.46   +0.47   +0.44   +0.33   -0.02
+ss_hot          +1.80   +1.82   +1.80   +1.72   +1.45
+ss_hot_lowrc    +4.34   +4.36   +4.36   +4.34   +4.28
+ff_cold         +2.20   +2.21   +2.19   +2.14   +2.02
+==============  ======  ======  ======  ======  ======
+
+The IM3 products rise by 2.98 to 3.04 dB per dB of tone power at every
+corner, and the small-signal IIP3 lies within 0.13 dB of the -20 dBm
+figure, so the -20 dBm point of the specification sits on no cancellation.
+IIP3 falls only from -20 dBm up, as the pair and the IF stage begin to
+compress. The row iip3_tt reads +2.26 dBm at tt over 50 to 100 ns, 0.08 dB
+under this sweep's -20 dBm figure. An earlier record read over 50 to
+100 ns at every power gave -4.46 dBm at ss_cold and -35 dBm, with an IM3
+slope of 2.0, from that settling tail alone.
+
 6. Noise figure
 ===============
 
@@ -263,26 +305,77 @@ drawn loads.
 =================
 
 The supply power of each block (``make power-blocks``, every cell
-extracted, LO at 0 dBm and 2.3 GHz) is listed in the following table. The
-RF stage is the sub-tail's share of the core current, which also flows in
-the quad loads, and the IF stage is the rest.
+extracted, LO at 0 dBm and 2.3 GHz, en high), recorded on 2026-12-24 with
+commit 3f5204b, is listed in the following table. The RF stage is the
+sub-tail's share of the core current, which also flows in the quad loads,
+and the IF stage is the rest. The LO buffer's figure includes its header.
 
 ==============  ======  =======  ======  ============  =======
 Block (mW)      tt      ss_cold  ss_hot  ss_hot_lowrc  ff_cold
 ==============  ======  =======  ======  ============  =======
 Bias and iref   0.56    0.47     0.49    0.49          0.63
-LO buffer       3.18    2.06     2.32    2.24          6.48
+LO buffer       2.95    1.90     2.16    2.08          5.68
 RF stage        3.62    3.25     3.26    3.26          3.99
-IF stage        5.34    4.30     4.53    4.68          6.30
-Total           12.70   10.09    10.59   10.67         17.40
+IF stage        5.10    4.13     4.33    4.44          6.04
+Total           12.23   9.76     10.23   10.27         16.35
 ==============  ======  =======  ======  ============  =======
 
 The specification bounds the power at tt alone. The LO buffer's
 self-biased inverters draw most of the rise at ff_cold. The drawn buffer's
 output wiring raised its power by 0.57 mW at tt, and its inverters were
-narrowed by 10% to keep the power row (failure notes, section 4.8).
+narrowed by 10% to keep the power row (failure notes, section 4.8). With
+power-down in place the buffer draws 0.24 mW less at tt, because the
+header's 20.8 mV of drop and the redrawn output columns (27.1 fF of
+wiring an output, against 38.4 fF) lower its swing and its load, and the
+IF stage 0.23 mW less, because the IF-bias replica is 10% wider (failure
+notes, section 5.2). The total at tt fell from 12.70 to 12.23 mW.
 
-8. Area and layout
+8. Power-down
+=============
+
+Pin en switches the mixer off. dl_bias makes its inverse enb once, with
+an inverter of 4 and 2 um. With en low, a PMOS pulls the gate line of the
+bias copies to vdd, four NMOS pull vtail, vgrf, vglo and vgif to vss, and
+an NMOS of 4 um sinks the reference current, which holds the iref pin at
+0.03 V or less. The LO buffer's inverters take their sources and n-wells
+from a local rail fed by a PMOS header of 260 um, switched by enb and
+decoupled by two MIM squares of 22.2 um (about 1 pF each) to vss. With en
+low an NMOS of 1 um holds that rail at vss, where each inverter's feedback
+resistor holds its input at its own output, so no DC path is left. The
+header is the one switch in a supply path: with en high no switch sits in
+a signal path or in the sub-tail's path, and the header drops 20.8 mV at
+tt (every cell extracted, LO at 0 dBm and 2.3 GHz).
+
+The power-down benches of both top cells feed iref from a supply of its own
+at the vdd value, so the off current is that of the vdd pin alone, and the
+reference current is given as a figure of its own. The LO runs at 0 dBm and
+0.9 GHz and the RF at -20 dBm throughout. The off current is the mean of a
+20 ns transient started from the en-low state. Wake-up is the later of two
+times after en rises: the bias lines within 1% of their final values with
+the LO stopped, and the IF tone within 1 dB of its last two windows in a
+run capped at 400 ns. Shut-down is the time after en falls until the vdd
+pin current stays under 1% of its value before, read in LO periods of
+1.11 ns, in a run capped at 260 ns. The figures at every corner, from the
+whole sign-off run named in section 4, with every cell extracted for
+dome_ladder and with dl_bias and dl_rf_input extracted for dome_ladder_iq,
+are listed in the following table.
+
+.. include:: tables/power_down.rst
+
+The limits are the project's: 10 uA of off current, 0.3 V at the iref pin,
+1.98 V across any two terminals of any device, 1000 ns of wake-up and 200 ns
+of shut-down. Every figure is met at every corner but the device voltage at
+ff_cold. There vdd is 1.98 V, and the LO, which still reaches the quad
+gates through the input couplings, the feedback resistors and the 60 fF
+output couplings, swings each quad gate a little below vss while the quad
+drains sit at vdd through the loads. Three recorded attempts (failure
+notes, section 3.5) brought it to 1.9905 V at best, each shunt that held a
+net at vss carrying the residual itself, and the row stays open. The
+wake-up time is set by the bias lines, whose capacitors charge from the
+reference current; the IF tone settles 33 to 76 ns before them in the
+single mixer.
+
+9. Area and layout
 ==================
 
 Every leaf cell of the mixer is drawn. The area of each cell, sign-off's
@@ -297,14 +390,17 @@ Cell           Size (um)       Area (um2)   Wiring (fF)   Estimate (um2)
 =============  ==============  ===========  ============  ================
 dl_core        25.9 x 46.7     1210         213           not made
 dl_rf_input    69.8 x 59.8     4171         262           2101
-dl_bias        142.0 x 48.6    6894         461           2629
-dl_lo_buffer   65.3 x 45.8     2986         285           1449
+dl_bias        142.0 x 48.6    6894         486           2629
+dl_lo_buffer   65.2 x 71.6     4669         449           1449
 dl_loads       122.2 x 49.7    6075         358           2280
-Sum                            21336                      9700 with core
+Sum                            23019                      9700 with core
 =============  ==============  ===========  ============  ================
 
 The estimate left out resistor heads, capacitor margins, spacing and
-wiring, and the drawn cells come to 2.0 to 2.7 times it. The wires between cells are not drawn, and the top cell holds
+wiring, and the drawn cells come to 2.0 to 3.2 times it. The estimates
+were made before power-down, whose LO header and its two decoupling
+capacitors (2 x 493 um2 of MIM) made dl_lo_buffer 26 um taller; dl_bias
+took its enable inverter and five pull-downs in its existing outline. The wires between cells are not drawn, and the top cell holds
 estimated loads for them, so the mixer's own area depends on the
 floorplan of the level above. The wiring column includes Magic's count of
 the overlap under each MIM's top plate, about 4.7% of every MIM
@@ -331,11 +427,11 @@ capacitor row). The ported-design note gives the matching of each.
 .. image:: plots/dl_loads_layout.png
    :width: 480
 
-9. Behavioural model
-====================
+10. Behavioural model
+=====================
 
-9.1 Equations
--------------
+10.1 Equations
+--------------
 
 The model in model/ follows the signal through the mixer. The RF pins see
 the source through the termination, and the pair's gates see the pins
@@ -382,8 +478,8 @@ IIP3 comes from a behavioural two-tone record at -20 dBm a tone, 2.40 and
 2.42 GHz with the LO at 2.30 GHz, read by the same IIP3 measurement as the
 transistor bench.
 
-9.2 Fitted parameters
----------------------
+10.2 Fitted parameters
+----------------------
 
 At each corner the model bench simulates a DC sweep of the RF pair with
 the switches frozen, a DC sweep of the quad, a transient of the LO buffer
@@ -395,7 +491,7 @@ of the run named in the first line are listed in the following table.
 .. include:: tables/model.rst
 
 The model agrees with the transistors within 0.22 dB at every corner
-(model_agreement), and its IIP3 is -0.03 dBm or more (iip3_model), with
+(model_agreement), and its IIP3 is -0.05 dBm or more (iip3_model), with
 every cell extracted. The sweeps through the model that follow were
 recorded with only the core extracted. Through
 the model, IIP3 at tt falls from +2.90 dBm with -30 dBm tones to +2.34 dBm
@@ -406,13 +502,16 @@ is plotted below.
 .. image:: plots/two_tone.png
    :width: 480
 
-10. Open items
+11. Open items
 ==============
 
 Every item still open is listed in signoff/pending, which CI prints. At
 this release they are the noise-figure stretch row, unmet after three
-recorded attempts (section 6), the cells not yet drawn (the four other
-cells of the whole mixer and every cell of the quadrature version but the
-reused ones), and the phase gates of the quadrature version, whose output
-rises 25 mV above the 1.98 V budget at ff_cold. The quadrature version
-itself is described in the README.
+recorded attempts (section 6); the device voltage with en low at ff_cold in
+both top cells, unmet after three recorded attempts (section 8); and, of
+the quadrature version, the cells not yet drawn (every cell but dl_bias and
+dl_rf_input), the image-rejection stretch row, and the phase gates, whose
+output rises 25 mV above the 1.98 V budget at ff_cold. signoff/pending also
+notes that signoff does not read the noise-figure row's records, which a
+test of the project reads instead. The quadrature version itself is
+described in the README.

@@ -12,14 +12,19 @@ worst corner, and the CPU time of the longest run) and reported nine faults,
 each with its failing case (R1 to R9). The first cut was then reviewed as at
 a design review (R10 to R14), and so was the work plan for the drawn core
 and the model (R15 to R19), and the plan for the quadrature version and the
-other drawn cells (R20 to R24). The plan was changed as stated below. Results of
+other drawn cells (R20 to R24), and the plan for power-down, the drawn
+quadrature cells and the macro (R25 to R29). The plan was changed as stated below. Results of
 R1 to R9 come from the whole ``signoff run`` of the first cut on the
 schematic netlists, or from the ``make`` target named in the table, whose
 output is kept in sweeps/results. Results of R10 to R19 come from the runs
 named in their rows. Results of R20 to R22 come from the runs of the
 quadrature version named in their rows, on its schematic netlists, and
 those of R23 and R24 from the clean-clone CI run named in their rows, with
-every leaf cell of the single mixer drawn.
+every leaf cell of the single mixer drawn. Results of R25 to R29 come from
+the clean-clone CI run at commit 6809085, with power-down in place, and the
+records and runs named in their rows. R28 and the quadrature parts of R25
+come with the drawn quadrature cells, which are the next step; their rows
+say what has been run so far.
 
 2. Findings
 ===========
@@ -367,3 +372,103 @@ following table.
        time on 8 cores: the whole mixer 806 s, the quadrature version
        293 s, the five cell configurations 101 s together. Nothing had to
        move to a make target.
+   * - R25
+     - The single mixer drew 12.70 mW at tt with every cell extracted, so
+       the macro's budget of 12.6 mW was broken before any wire was drawn,
+       and the quadrature version had little of its 22 mW left for the
+       drawn LO chain.
+     - high
+     - Power-down brings the single mixer to 12.4 mW or less at tt on the
+       extracted cells, each saving tried with its cost in gain and IIP3;
+       the low-power iref setting is left to the recorded TCT trade; the
+       quadrature LO chain gets wiring budgets before it is drawn.
+     - power_tt; ``make power-blocks`` and ``make iq-power-blocks``; the
+       savings tried on the schematic (failure notes, section 5.2).
+     - power_tt reads 12.23 mW, 0.77 mW under the locked 13 mW and
+       0.17 mW under 12.4 mW. The power-by-block record (commit 3f5204b)
+       puts 0.24 mW of the saving in the LO buffer, whose redrawn output
+       columns and header drop lower its load and swing, and 0.23 mW in
+       the IF stage, whose bias replica is 10% wider. That replica cost
+       0.13 dB of the lowest gain (7.73 dB at ss_hot_lowrc) and 0.06 dB of
+       IIP3 at tt (+2.26 dBm). A replica one unit longer raised the power
+       instead and was dropped. The quadrature version reads 20.25 mW with
+       its cells as schematics; its extracted figure and the macro's come
+       with those drawings.
+   * - R26
+     - Pulling the LO inverters' inputs or feedback ends to a rail either
+       fights the inverter, leaves a DC path through the feedback
+       resistor, or lets the running LO put 2.32 V across a PMOS at
+       ff_cold.
+     - high
+     - A PMOS header from vdd to a local LO rail, switched by enb and
+       decoupled by MIM, held at vss by a 1 um NMOS with en low; 260 um in
+       dl_lo_buffer and 600 um in dl_lo_iq, whose rail also feeds the
+       phase gates.
+     - pd_current and pd_stress at every corner with the LO at 0.9 GHz;
+       power_tt, lo_buffer_pm and lo_iq_pm with the header in place.
+     - The off current is 0.051 uA at worst in the single mixer and
+       0.143 uA in the quadrature version (ss_hot), against 10 uA. The
+       headers drop 20.8 mV (drawn buffer) and 22.6 mV (quadrature chain,
+       schematic) at tt, under 25 mV, after 200 and 450 um dropped 27.3
+       and 30.0 mV (failure notes, section 5.3). lo_buffer_pm is 78.7 deg
+       and lo_iq_pm 80.7 deg at worst. No PMOS of the LO chain is
+       overstressed, but pd_stress misses at ff_cold in both top cells
+       (2.024 and 1.988 V), on a quad switch whose gate takes the LO's
+       residual below vss while its drain sits at vdd; three recorded
+       attempts (failure notes, section 3.5) leave it on the pending list.
+       Left floating, the rail sat near 0.49 V and passed the LO (failure
+       notes, section 5.1). The quadrature trial (``make iq-trial``) was
+       not run again with the header; iq_cg and irr at ss_cold ran with it.
+   * - R27
+     - The fixtures fed iref from vdd, so the 100 uA reference flowed from
+       vdd to vss with en low and the off current could never read under
+       10 uA, nor the shut-down threshold be reached.
+     - high
+     - The mode benches feed iref from a supply of its own at the vdd
+       value; pd_current and shut-down read the vdd pin alone; the
+       reference current with en low is printed as its own figure. The
+       power rows keep it.
+     - pd bench of both top cells at every corner (datasheet, section 8).
+     - With en low the reference supply delivers 100 uA at every corner
+       into the iref pin, held at 0.027 V or less, while the vdd pin
+       draws 0.005 to 0.143 uA. Shut-down reaches 1% of the vdd pin's on
+       current in 22 to 47 ns (single mixer) and 39 to 86 ns (quadrature).
+   * - R28
+     - Image rejection was budgeted on one draw of ten samples, and the
+       worst of ten moved from 41.7 to 37.3 dB when two shared cells were
+       extracted, because the draws were reassigned.
+     - medium
+     - A one-sigma contribution table of each matched group, predicted
+       sigmas of 0.046 dB and 0.15 degrees or less at tt and ss_cold, and
+       50 recorded samples at tt and ss_cold with at most one under 40 dB.
+     - Comes with the drawn quadrature cells: the contribution table as a
+       make target and ``make iq-mismatch`` with 50 samples. So far
+       ``make iq-draws`` (sweeps/results/iq_draws.txt).
+     - Not yet run: the contribution table and the 50 samples. ``make
+       iq-draws`` at commit 6333741 showed that the same seed gives every
+       quadrature transistor another threshold offset once dl_bias and
+       dl_rf_input are extracted, since the kit draws one Gaussian per
+       instance in netlist order (README, section 3). With power-down,
+       which added devices to dl_bias, the worst of ten at ss_cold moved
+       again, to 38.79 dB (sample 5), and the stretch row stays pending.
+   * - R29
+     - With every cell extracted, a long wake-up row, the shut-down and
+       off-current rows of both versions and the stress row would have
+       added 45 to 50 minutes to CI, past 150 core-minutes.
+     - medium
+     - Wake-up split into a bias part with the LO stopped and a tone run
+       capped at 400 ns; off current from a 20 ns transient; shut-down
+       capped at 260 ns; each new bench timed at its slowest corner before
+       it joined a row; CI at 60 minutes or less on 8 cores and 150
+       core-minutes or less.
+     - ``signoff sim`` of each new bench at its slowest corner; the run
+       times of the clean-clone CI runs in the README.
+     - Timed once before joining, on the extracted cells: pd 17 s, wake_up
+       46 s and shut_down 28 s at their slowest corners. In the CI run at
+       commit 6809085 the six new benches cost 6.3 core-minutes, and the
+       whole of ``.ci/run`` took 1258 s of wall time and 133.3
+       core-minutes. The first CI run with power-down (commit 3f5204b)
+       was estimated at about 163 core-minutes, because the extracted
+       cells' new devices slowed every transient by about 19% and two
+       faults reran the model bench at five corners; the faults now aim at
+       one-corner copies of their rows.

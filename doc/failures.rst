@@ -338,6 +338,24 @@ Both patches now quote the new lines, and each patch of tests/faults was
 applied to a copy of the committed tree with ``patch -p1`` before the next
 CI run.
 
+2.17 Settling tail read as distortion
+------------------------------------
+
+The first ``make iip3-power`` read each two-tone run over 50 to 100 ns, as
+the iip3 row does, and its IIP3 fell at the lowest tone powers: at ss_cold
+-4.46 dBm at -35 dBm a tone against +0.11 dBm at -20 dBm, with an IM3
+slope of 2.0 and the lower product (80 MHz) 5 to 7 dB above the upper
+(140 MHz). A run with reltol 1e-4 gave the same figures, so the simulator's
+tolerance was not the cause. Runs of 200 ns at ss_cold and ss_hot, read
+from 100, 125 and 150 ns, gave +0.12, +0.46 and +0.46 dBm at ss_cold and
++1.42, +1.84 and +1.80 dBm at ss_hot: the mixer's settling tail, still
+present at 50 ns, leaks into the 80 MHz bin by as much as the weakest IM3
+product. The sweep now runs 200 ns and reads 150 to 200 ns, and its IM3
+slope is 2.98 to 3.04 at every corner. At -20 dBm the row's window of 50 to
+100 ns reads IIP3 0.08 dB lower at tt than the later window (+2.26 against
++2.34 dBm) and 0.22 dB lower at ss_cold, so the row's figure errs low and
+its bench is unchanged.
+
 3. Attempts at missed limits
 ============================
 
@@ -655,13 +673,17 @@ Before power-down                              12.151
 Header and decoupling in the LO buffer         12.036      8.39         +2.36
 IF replica of 15 units for 14                  12.229
 IF replica 10% wider (5.5 um)                  11.804      8.28         +2.30
+The same, every cell extracted                 12.232      7.73         +2.26
 =============================================  ==========  ===========  ===========
 
 The header's drop lowers the LO swing a little, and with it the LO power.
 A longer replica raises vgif, and with it the IF current, so that trial
 went the wrong way. A replica 10% wider than an IF pair finger runs the IF
 pair at a lower density and saves 0.23 mW for 0.11 dB of the lowest gain
-and 0.06 dB of IIP3 at tt, and is kept.
+and 0.06 dB of IIP3 at tt, and is kept. The last line comes from the
+clean-clone CI run at commit 6809085 (power_tt, cg at ss_hot_lowrc, iip3_tt),
+against 12.70 mW, 7.86 dB and +2.32 dBm at commit cca3dbb before
+power-down.
 
 5.3 Headers over their drop
 ---------------------------

@@ -362,6 +362,17 @@ dl_lo_buffer are 10% narrower than in the first cut, because the drawn
 buffer's output wiring took the power row over its limit (failure notes,
 section 4.8).
 
+Power-down (datasheet, section 8) changed two drawn cells. dl_bias took its
+enable inverter and the five pull-downs inside its outline, each pull-down
+beside the line it holds, and its IF-bias replica is 10% wider. dl_lo_buffer
+took the header in two halves of 20 fingers, mirrored about the axis
+beside the NMOS row, and grew 26 um taller for its two decoupling
+capacitors, mirrored above the input couplings, so that both inverters see
+the same rail. The inverter contact
+columns were trimmed so that the output and supply columns barely run side
+by side, which took each output's wiring from 38.4 to 27.1 fF (failure
+notes, section 4.13).
+
 The layouts are shown below, from ``$PYTHON_EXE doc/plots/layout_plot.py``.
 
 .. image:: plots/dl_rf_input_layout.png
@@ -423,4 +434,8 @@ tt is 0.22 mW higher, after the inverters were narrowed by 10% to keep it
 under 13 mW. The loop's phase margin is 0.1 to 3.6 deg lower, the start-up
 5 to 8 ns slower, and the model follows the transistors within 0.22 dB.
 Every binding row is met, with 1.86 dB of gain margin at ss_hot_lowrc and
-0.30 mW of power margin at tt.
+0.30 mW of power margin at tt. The table and this paragraph describe the
+mixer before power-down. In the clean-clone CI run at commit 6809085, with
+power-down in place, the margins are 1.73 dB of gain at ss_hot_lowrc and
+0.77 mW of power at tt; the datasheet's specification table gives every
+figure of that run.

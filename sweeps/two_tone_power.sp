@@ -4,7 +4,8 @@ two_tone_power sweep
 * ----------------------------------------------------------------------------
 * Run with signoff sim --at tone_dbm=...; the post script reads the same
 * value from SIGNOFF_TONE_DBM. Each tone's open-circuit peak is 0.4472 V at
-* 0 dBm into 50 ohm.
+* 0 dBm into 50 ohm. The run lasts 200 ns, and the post script reads 150 to
+* 200 ns, after the settling tail that 50 to 100 ns still holds.
 
 .param tone_dbm=-20
 .param tone_level={tone_dbm}
@@ -18,7 +19,7 @@ two_tone_power sweep
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 100n 0 2p
+tran 1p 200n 0 2p
 wrdata iip3.data v(ifp) v(ifn) v(xdut.qp) v(xdut.qn)
 .endc
 

@@ -52,30 +52,64 @@ The pins of the top cell are listed in the following table.
 ## 2. Results
 
 The figures below come from the whole `signoff run signoff/dome_ladder.toml`
-that `.ci/run` made on a clean clone on 2026-12-23, at commit cca3dbb,
-which ended in SIGNOFF PASS for every configuration. In that run every leaf
-cell is simulated from the netlist extracted from its layout (capacitance
-only), and the top cell holds estimated loads for the nets between cells,
-whose wires are not drawn. Each figure names its bench and the corner of
-its worst value. The limits are the specification's. The datasheet
-(doc/datasheet.rst) gives every figure at every corner, and the
-ported-design note sets them beside those with only the core extracted.
+that `.ci/run` made on a clean clone on 2026-12-24, at commit 6809085,
+which ended in SIGNOFF OPEN, with the one failure on the pending list (the
+device stress with en low at ff_cold). In that run every leaf cell is
+simulated from the netlist extracted from its layout (capacitance only),
+and the top cell holds estimated loads for the nets between cells, whose
+wires are not drawn. Each figure names its bench and the corner of its
+worst value. The limits of the first table are the specification's; those
+of the power-down rows are the project's own. The datasheet
+(doc/datasheet.rst) gives every figure at every corner.
 
 | Figure | Limit | Result | Netlist | Bench, corner |
 |---|---|---|---|---|
-| Conversion gain, 2.4 GHz, typical | 6 dB or more | 10.92 dB | all cells extracted | cg, tt |
-| Conversion gain, 2.4 GHz, every corner | 6 dB or more | 7.86 dB | all cells extracted | cg, ss_hot_lowrc |
-| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.36 dB | all cells extracted | cg, ss_hot |
+| Conversion gain, 2.4 GHz, typical | 6 dB or more | 10.83 dB | all cells extracted | cg, tt |
+| Conversion gain, 2.4 GHz, every corner | 6 dB or more | 7.73 dB | all cells extracted | cg, ss_hot_lowrc |
+| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.37 dB | all cells extracted | cg, ss_hot |
 | Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.21 dB | all cells extracted | cg, ss_hot |
-| IIP3, two -20 dBm tones, typical | -2 dBm or more | +2.32 dBm | all cells extracted | iip3, tt |
-| LO isolation, 10 mismatch samples | 30 dB or more | 44.7 dB | all cells extracted | lo_ft, ff_cold sample 10 |
-| Total power, typical | 13 mW or less | 12.70 mW | all cells extracted | power, tt |
-| LO buffer loop phase margin | 45 deg or more | 77.6 deg | all cells extracted | lo_loop, ss_cold |
+| IIP3, two -20 dBm tones, typical | -2 dBm or more | +2.26 dBm | all cells extracted | iip3, tt |
+| LO isolation, 10 mismatch samples | 30 dB or more | 41.3 dB | all cells extracted | lo_ft, ff_cold sample 7 |
+| Total power, typical | 13 mW or less | 12.23 mW | all cells extracted | power, tt |
+| LO buffer loop phase margin | 45 deg or more | 78.7 deg | all cells extracted | lo_loop, ss_cold |
 | Start-up settling | 1000 ns or less | 261 ns | all cells extracted | startup, ss_cold |
 | DSB noise figure, estimate (stretch) | 12 dB or less | 16.7 dB, unmet | all cells extracted | nf, ss_hot_lowrc |
-| IIP3, typical (stretch) | +2 dBm or more | +2.32 dBm | all cells extracted | iip3, tt |
-| IIP3 from the model | -5 dBm or more | -0.03 dBm | model | model, ss_cold |
+| IIP3, typical (stretch) | +2 dBm or more | +2.26 dBm | all cells extracted | iip3, tt |
+| IIP3 from the model | -5 dBm or more | -0.05 dBm | model | model, ss_cold |
 | Model against transistors | within 1 dB | -0.21 dB | model against all cells extracted | model, ff_cold |
+
+The power-down rows of the same run are listed in the following table. The
+mode benches feed iref from a supply of its own, so the off current is that
+of the vdd pin alone; the reference current, 100 uA at every corner, then
+flows into the iref pin and to vss inside dl_bias.
+
+| Figure | Limit | Result | Bench, corner |
+|---|---|---|---|
+| vdd pin current, en low, LO and RF running | 10 uA or less | 0.051 uA | pd, ss_hot_lowrc |
+| iref pin voltage, en low | 0.3 V or less | 0.027 V | pd, ss_hot |
+| Largest voltage across a device, en low | 1.98 V or less | 2.024 V, unmet | pd, ff_cold (quad switch, lbn to qn) |
+| Wake-up, en rising | 1000 ns or less | 206 ns | wake_up, ss_hot |
+| Shut-down, en falling to 1% of the on current | 200 ns or less | 46.7 ns | shut_down, ss_hot |
+
+The IF tone settles within 1 dB 90 to 140 ns after en rises, within the
+bench's 400 ns cap at every corner; the bias lines set the wake-up time.
+The stress row is met at the four corners where vdd is 1.8 V or less, and
+at ff_cold the quad gate's LO residual below vss against the quad drain at
+vdd exceeds the 1.98 V of vdd itself. Three recorded attempts reached
+1.9905 V at best (failure notes, section 3.5), and the row stays on the
+pending list.
+
+Power-down adds a PMOS header that feeds the LO buffer from a local LO
+rail, switched by the inverse of en that dl_bias makes, and pull-downs on
+the four bias lines. The header drops 20.8 mV at tt. To win back power for
+the macro's wiring, the IF-bias replica in dl_bias is 10% wider, which
+runs the IF pair at a lower current density. Power at tt fell from 12.70
+to 12.23 mW with every cell extracted, and the lowest gain moved from 7.86
+to 7.73 dB (ss_hot_lowrc), against 6 dB (failure notes, section 5.2). The
+worst LO isolation sample is 41.3 dB, against 44.7 dB at commit cca3dbb.
+The extracted dl_bias holds more devices, so every mismatch draw after it
+moved along the sequence (section 3), and the two figures come from
+different samples.
 
 Each drawn cell has a configuration of kind analog of its own, which passes
 DRC, LVS and extraction of that cell and holds one row on it, with the
@@ -85,24 +119,26 @@ specification asks for S11 to be reported and sets none.
 
 | Configuration | Row | Limit | Worst | Area |
 |---|---|---|---|---|
-| dome_ladder_core | Gain at 2.4 GHz | 6 dB or more | 7.97 dB (ss_hot_lowrc) | 1210 um2 |
+| dome_ladder_core | Gain at 2.4 GHz | 6 dB or more | 7.82 dB (ss_hot_lowrc) | 1210 um2 |
 | dome_ladder_rf_input | Worst S11, 1 to 3 GHz | -10 dB or less | -19.8 dB (ff_cold) | 4171 um2 |
 | dome_ladder_bias | Bias start-up settling | 1000 ns or less | 238 ns (ss_cold) | 6894 um2 |
-| dome_ladder_lo_buffer | LO loop phase margin | 45 deg or more | 77.8 deg (ss_cold) | 2986 um2 |
-| dome_ladder_loads | Gain at 2.4 GHz | 6 dB or more | 8.42 dB (ss_hot_lowrc) | 6075 um2 |
+| dome_ladder_lo_buffer | LO loop phase margin | 45 deg or more | 78.9 deg (ss_cold) | 4669 um2 |
+| dome_ladder_loads | Gain at 2.4 GHz | 6 dB or more | 8.28 dB (ss_hot_lowrc) | 6075 um2 |
 
-With every cell drawn, the gain at 2.4 GHz is 0.03 to 0.15 dB lower than
-with only the core extracted. The drawn LO buffer's output wiring raised its
-power by 0.57 mW at tt, over the power row, so the LO inverters are now 10%
-narrower (failure notes, section 4.8). The planted faults are all caught:
-the quad gates swapped in the core's layout script (cg_2g4_core,
--69.1 dB), the termination's cold-end straps left out of the RF input's
-layout script (rf_input_s11, -0.14 dB), the quad miswired in the schematic
-and the layout script (cg_tt, -65.6 dB), the termination legs drawn with
-the 0.35 um resistor in the schematic and the layout script (iip3_model,
--5.48 dBm at ss_cold), and the IF pair's sources joined by a slipped net
-name in the top cell (model_agreement, -3.61 to -4.98 dB over the five
-corners). The fourth misses its row by only 0.48 dB.
+The drawn LO buffer's output wiring raised its power by 0.57 mW at tt, over
+the power row, so the LO inverters are 10% narrower (failure notes, section
+4.8). The planted faults are all caught in the same run: the quad gates
+swapped in the core's layout script (cg_2g4_core, -64.6 dB), the
+termination's cold-end straps left out of the RF input's layout script
+(rf_input_s11, -0.14 dB), the quad miswired in the schematic and the layout
+script (cg_tt, -63.2 dB), the termination legs drawn with the 0.35 um
+resistor in the schematic and the layout script (iip3_model_ss_cold,
+-5.40 dBm), the IF pair's sources joined by a slipped net name in the top
+cell (model_agreement_tt, -4.31 dB), and the LO header's gate given en
+instead of its inverse in the top cell (pd_current_tt, 1052 uA, the LO
+buffer left on with en low and off with en high). The fourth misses its row
+by only 0.40 dB. The rows ending in _tt or _ss_cold are one-corner copies of
+rows, at which the faults aim so that each reruns one corner (section 6).
 
 The stretch row nf_dsb stays unmet after three recorded attempts, whose
 records sweeps/results/nf_attempt_1.txt to nf_attempt_3.txt the locked row
@@ -177,44 +213,69 @@ pins doubled, as listed in the following table.
 
 The rows of signoff/dome_ladder_iq.toml are the project's own, with the
 single mixer's limits per path. The figures below come from `signoff run
-signoff/dome_ladder_iq.toml` in the clean-clone CI run at commit cca3dbb,
-which ended in SIGNOFF PASS, with dl_bias and dl_rf_input extracted and the
-other cells on the schematic. Its planted fault, the I phase lines g0 and
-g180 crossed in the top cell, inverts the I path and is caught by the irr
-row, which reads -56.8 to -37.0 dB over its 30 runs. With the RF above the
-LO, the wanted tone of I + jQ lies at -100 MHz, and the image rejection is
-the power ratio of the tones at -100 and +100 MHz.
+signoff/dome_ladder_iq.toml` in the clean-clone CI run at commit 6809085,
+which ended in SIGNOFF OPEN, with the one failure on the pending list (the
+device stress with en low at ff_cold), with dl_bias and dl_rf_input
+extracted and the other cells on the schematic. Its planted fault, the I
+phase lines g0 and g180 crossed in the top cell, inverts the I path and is
+caught by irr_tt, a one-corner copy of the irr row, which reads -56.9 to
+-44.5 dB over its 10 samples. With the RF above
+the LO, the wanted tone of I + jQ lies at -100 MHz, and the image rejection
+is the power ratio of the tones at -100 and +100 MHz.
 
 | Figure | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Gain at 2.4 GHz, lower path, every corner | 6 dB or more | 7.62 dB | iq_cg, ss_hot_lowrc |
-| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.75 dB | iq_cg, ss_hot_lowrc |
-| Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.64 dB | iq_cg, ss_hot_lowrc |
-| Image rejection, 3.0 GHz, 10 mismatch samples | 30 dB or more | 37.31 dB | iq_irr, ss_cold sample 8 |
-| Image rejection (stretch) | 40 dB or more | 37.31 dB, unmet | iq_irr, ss_cold sample 8 |
-| IIP3, worse path, typical | -2 dBm or more | +1.78 dBm | iq_iip3, tt |
-| LO isolation, 10 mismatch samples | 30 dB or more | 41.92 dB | iq_lo_ft, ff_cold sample 4 |
-| Total power, typical | 22 mW or less | 20.88 mW | iq_power, tt |
-| LO inverter loop phase margin | 45 deg or more | 80.9 deg | iq_lo_loop, ss_cold |
-| Start-up settling | 1000 ns or less | 414 ns | iq_startup, ss_hot |
+| Gain at 2.4 GHz, lower path, every corner | 6 dB or more | 7.43 dB | iq_cg, ss_hot_lowrc |
+| Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.82 dB | iq_cg, ss_hot_lowrc |
+| Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.74 dB | iq_cg, ss_hot_lowrc |
+| Image rejection, 3.0 GHz, 10 mismatch samples | 30 dB or more | 38.79 dB | iq_irr, ss_cold sample 5 |
+| Image rejection (stretch) | 40 dB or more | 38.79 dB, unmet | iq_irr, ss_cold sample 5 |
+| IIP3, worse path, typical | -2 dBm or more | +1.73 dBm | iq_iip3, tt |
+| LO isolation, 10 mismatch samples | 30 dB or more | 47.16 dB | iq_lo_ft, ff_cold sample 7 |
+| Total power, typical | 22 mW or less | 20.25 mW | iq_power, tt |
+| LO inverter loop phase margin | 45 deg or more | 80.7 deg | iq_lo_loop, ss_hot_lowrc |
+| Start-up settling | 1000 ns or less | 408 ns | iq_startup, ss_hot |
+| vdd pin current, en low, LO and RF running | 10 uA or less | 0.143 uA | iq_pd, ss_hot |
+| iref pin voltage, en low | 0.3 V or less | 0.027 V | iq_pd, ss_hot |
+| Largest voltage across a device, en low | 1.98 V or less | 1.988 V, unmet | iq_pd, ff_cold (switch, g270 to qqp) |
+| Wake-up, en rising | 1000 ns or less | 524 ns | iq_wake_up, ss_hot |
+| Shut-down, en falling to 1% of the on current | 200 ns or less | 85.6 ns | iq_shut_down, ss_hot |
+
+The quadrature LO chain's header (600 um) feeds the four inverters and the
+four phase gates from one rail and drops 22.6 mV at tt on the schematic.
+The IF tone settles within 1 dB 240 to 340 ns after en rises, 60 ns inside
+the 400 ns cap at ss_cold, its slowest corner. The power at tt fell from
+20.88 to 20.25 mW with the wider IF-bias replica.
 
 The image rejection stretch row was met (40.82 dB) while every cell was a
-schematic, and misses now (signoff/pending). The same ten ss_cold samples
-with every cell as a schematic give 41.67 dB at worst (`signoff sim
-signoff/dome_ladder_iq.toml iq_irr --corner ss_cold --schematic`). dl_bias
-and dl_rf_input feed both paths alike, so the likely cause is that the
-extracted netlists reorder the mismatch draws of the quadrature cells; this
-was not checked further.
+schematic, and missed once dl_bias and dl_rf_input were simulated from their
+layouts (37.31 dB at ss_cold sample 8 at commit cca3dbb, 38.79 dB at
+sample 5 now). Both cells feed the I and Q paths alike. `make iq-draws`
+prints the threshold offset that each of ten ss_cold samples gives 18
+transistors of the quadrature cells, with those two cells as schematics and
+as layouts. Its record of 2026-12-23 at commit 6333741
+(sweeps/results/iq_draws.txt) shows that the same seed gives every one of
+them another offset, for example 21.45 and 18.94 mV for switch SP3 in
+sample 8. The kit draws one Gaussian for each transistor instance in
+netlist order, and the extracted dl_bias holds 65 instances against 35 in
+its schematic (dl_rf_input 16 against 14), so every draw after them moves
+along the sequence. The worst sample of ten is therefore a new draw each
+time a shared cell's device count changes, as it did again with power-down;
+it is not an effect of the drawn cells on I/Q matching. The row stays in
+signoff/pending until the quadrature cells are drawn and their matching is
+set by a contribution table of each group's share of the error.
 
 The image rejection row runs its samples at tt, ss_cold and ss_hot, and LO
 isolation at tt, ss_hot_lowrc and ff_cold, to keep CI within its time.
 `make iq-mismatch` runs the other two corners of each and records them in
 sweeps/results. Its run of 2026-12-23 at commit cf88106, with every cell
-a schematic, gives 40.11 dB of
-image rejection at worst (ss_hot_lowrc, sample 2) and 50.46 dB of LO
-isolation (ss_cold, sample 8). The phase trial, the stack margins over the LO period and
-the power of each block are recorded by `make iq-trial`, `make iq-margins`
-and `make iq-power-blocks`.
+a schematic, gives 40.11 dB of image rejection at worst (ss_hot_lowrc,
+sample 2) and 50.46 dB of LO isolation (ss_cold, sample 8). The phase
+trial, the stack margins over the LO period and the power of each block
+are recorded by `make iq-trial`, `make iq-margins` and `make
+iq-power-blocks`; the last, run on 2026-12-24 at commit 3f5204b, gives
+20.25 mW at tt, 7.34 mW of it in the LO chain (4.61 mW in the inverters and
+2.73 mW in the phase gates).
 
 ## 4. Tools
 
@@ -250,10 +311,14 @@ which is what `.ci/run` calls. Sweeps too long for CI run with
 iref sweep, LO feedthrough at three LO frequencies, the loop-injection
 comparison, gain and IIP3 at every corner and crossing, the crossings, the
 mismatch samples, the stack margins of the extracted core, power by block,
-S11, LO leakage and impedance, the LO drive, the TCT trade, and IIP3
-against tone power, RF frequency and iref through the model. The
-quadrature version's records come from `make iq-sweeps` (phase trial, stack
-margins, power by block and the mismatch corners left out of CI). `make
+S11, LO leakage and impedance, the LO drive, the TCT trade, IIP3 against
+tone power on transistors with every cell extracted (`make iip3-power`,
+-35 to -15 dBm a tone at every corner), and IIP3 against tone power, RF
+frequency and iref through the model. The quadrature version's records
+come from `make iq-sweeps` (phase trial, stack margins, power by block, the
+mismatch corners left out of CI, and the mismatch draws of the quadrature
+cells with the shared cells as schematics and as layouts, `make
+iq-draws`). `make
 nf-attempts` applies each recorded attempt at the nf_dsb stretch row
 (sweeps/attempts) to a copy of the committed tree and records nf, cg and
 iip3 at tt, ss_cold and ss_hot_lowrc, which the locked row names. The plots in
@@ -272,41 +337,73 @@ the table of the whole mixer's rows in both runs side by side.
 ## 6. Run times
 
 The per-run times of the last whole sign-off, `.ci/run` on a clean clone on
-2026-12-23 at commit cca3dbb, from `python3 doc/run_times.py NAME`, are
-listed in the following table. The whole of `.ci/run` took 1220 s of wall
-time on 8 cores, 1218 s of it in `make test`: the whole mixer 806 s (spec
-489 s, its three planted faults 316 s), the quadrature version 293 s (spec
-206 s, its fault 87 s), the core configuration 70 s, the four other cell
-configurations 5 to 11 s each, and the tests and bias benches the rest. A
-sign-off of the quadrature version in the work tree overlapped the first
-minutes of that run. Extracted netlists hold every finger and resistor as
-its own device, so each transient is slower than on the schematic: the
-whole mixer's spec took 273 s with only the core extracted and 489 s with
-every cell.
+2026-12-24 at commit 6809085, from `python3 doc/run_times.py NAME`, are
+listed in the following tables. Each run holds one core, so the sum of the
+run times is the configuration's cost in core-minutes. The whole of
+`.ci/run` took 1258 s of wall time on 8 cores, 1256 s of it in `make test`:
+the whole mixer 839 s (spec 648 s, its four planted faults 191 s), the
+quadrature version 284 s, the core configuration 73 s, the four other cell
+configurations 6 to 13 s each, and the tests and bias benches the rest. The
+configurations' runs sum to 133.3 core-minutes, against the budget of 150,
+so that a machine of 2 cores would need about 70 minutes of CI's 120.
+Extraction, DRC, LVS, the tests and the bias benches are not counted; they
+take about 40 s of wall time together.
+
+| Configuration | Runs | Core-minutes |
+|---|---|---|
+| dome_ladder (spec) | 92 | 85.0 |
+| dome_ladder (4 faults) | 4 | 7.9 |
+| dome_ladder_iq (spec) | 92 | 30.0 |
+| dome_ladder_iq (1 fault) | 10 | 4.0 |
+| dome_ladder_core (spec and 1 fault) | 10 | 5.3 |
+| dome_ladder_rf_input (spec and 1 fault) | 10 | 0.1 |
+| dome_ladder_bias | 5 | 0.1 |
+| dome_ladder_lo_buffer | 5 | 0.1 |
+| dome_ladder_loads | 5 | 0.8 |
+| all | 233 | 133.3 |
+
+The first clean-clone run with power-down, at commit 3f5204b, took 1095 s
+for the whole mixer: the extracted dl_bias and dl_lo_buffer hold more
+transistors (the header's 40 fingers, the enable inverter and the
+pull-downs), which made each transient about 19% slower (cg at tt, 157
+against 132 s, run side by side with the tree before power-down), and the
+faults termination_narrow and if_sources_joined each reran the model bench
+at five corners. That run was estimated at about 163 core-minutes. The
+faults now aim at one-corner copies of their rows (iip3_model_ss_cold,
+model_agreement_tt and, in the quadrature version, irr_tt), at a corner
+where each was caught before.
+
+The benches of the whole mixer and of the quadrature version are listed
+below.
 
 | Bench | Runs | Longest run (s) | Core-seconds |
 |---|---|---|---|
-| cg | 5 | 146 | 690 |
-| iip3 | 1 | 87 | 87 |
-| lo_ft | 50 | 54 | 2343 |
-| lo_loop | 5 | 3 | 14 |
-| model | 5 | 130 | 564 |
-| nf | 5 | 5 | 26 |
-| power | 1 | 51 | 51 |
-| startup | 5 | 3 | 16 |
-| cg_2g4 (core configuration) | 5 | 33 | 160 |
-| rf_input_s11 (RF input configuration) | 5 | 1 | 3 |
-| bias_startup (bias configuration) | 5 | 1 | 6 |
-| lo_buffer_loop (LO buffer configuration) | 5 | 1 | 5 |
-| cg_2g4 (loads configuration) | 5 | 9 | 37 |
-| iq_cg (quadrature) | 5 | 54 | 266 |
-| iq_iip3 (quadrature) | 1 | 36 | 36 |
-| iq_irr (quadrature) | 30 | 25 | 617 |
-| iq_lo_ft (quadrature) | 30 | 25 | 640 |
-| iq_lo_loop (quadrature) | 5 | 2 | 9 |
-| iq_power (quadrature) | 1 | 21 | 21 |
-| iq_startup (quadrature) | 5 | 1 | 7 |
-| all | | | 5597 |
+| cg | 5 | 182 | 875 |
+| iip3 | 1 | 113 | 113 |
+| lo_ft | 50 | 71 | 2992 |
+| lo_loop | 5 | 4 | 17 |
+| model | 5 | 175 | 739 |
+| nf | 5 | 8 | 35 |
+| pd | 5 | 7 | 35 |
+| power | 1 | 61 | 61 |
+| shut_down | 5 | 15 | 72 |
+| startup | 5 | 4 | 18 |
+| wake_up | 5 | 30 | 145 |
+| model (fault if_sources_joined) | 1 | 138 | 138 |
+| pd (fault lo_header_on_en) | 1 | 7 | 7 |
+| cg (fault quad_miswired) | 1 | 184 | 184 |
+| model (fault termination_narrow) | 1 | 146 | 146 |
+| iq_cg (quadrature) | 5 | 65 | 311 |
+| iq_iip3 (quadrature) | 1 | 32 | 32 |
+| iq_irr (quadrature) | 30 | 23 | 627 |
+| iq_lo_ft (quadrature) | 30 | 26 | 664 |
+| iq_lo_loop (quadrature) | 5 | 3 | 11 |
+| iq_pd (quadrature) | 5 | 3 | 15 |
+| iq_power (quadrature) | 1 | 25 | 25 |
+| iq_shut_down (quadrature) | 5 | 5 | 26 |
+| iq_startup (quadrature) | 5 | 2 | 10 |
+| iq_wake_up (quadrature) | 5 | 18 | 83 |
+| iq_irr (quadrature, fault iq_phases_crossed) | 10 | 28 | 237 |
 
 ## 7. Contents
 
