@@ -21,7 +21,7 @@ XM5  qp   lbn   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5
 XM6  qn   lbp   sn   vss sky130_fd_pr__nfet_01v8 w=32  l=0.15 nf=8  ad=4.64 as=5.8  pd=34.32 ps=42.9
 
 * IF common-source pair
-* 28 fingers of the 5/0.3 replica finger in dl_bias, about 1.5 mA each. The output intercept
+* 28 fingers of 5/0.3, 10% narrower than the replica in dl_bias, 1.42 mA each at tt. The output intercept
 * of a degenerated pair grows with its current, so it takes what the power budget leaves.
 XM7  ifp  igp   isp  vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 XM8  ifn  ign   isn  vss sky130_fd_pr__nfet_01v8 w=140 l=0.3  nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7

@@ -31,8 +31,8 @@ XSN2  qip  g180 sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=1
 XSN3  qqp  g270 sn   vss sky130_fd_pr__nfet_01v8 w=64  l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64  ps=77.22
 
 * IF common-source pairs, I and Q
-* 24 fingers of the 5/0.3 replica finger in dl_bias over 1680/24 ohm of degeneration
-* in dl_loads_iq, so each carries 24 times the replica's 50 uA, about 1.25 mA
+* 24 fingers of 5/0.3 over 1680/24 ohm of degeneration in dl_loads_iq. The replica
+* in dl_bias is 10% wider than a finger, so each carries a little under 24 times its 50 uA
 XMIP  ifip igip isip vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XMIN  ifin igin isin vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XMQP  ifqp igqp isqp vss sky130_fd_pr__nfet_01v8 w=120 l=0.3  nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
