@@ -145,21 +145,27 @@ def _trace(record, net):
     raise MeasureError(f"{record.path}: no vector for net {net}")
 
 
-def largest_stress(record, devices):
+def largest_stress(record, devices, start=None):
     """The largest voltage across any two terminals of any device over the
-    whole record, with the device, its terminals and the time."""
+    record, or from `start` on, with the device, its terminals and the time."""
     if not devices:
         raise MeasureError("no devices given")
     record.transient()
+    kept = np.ones(record.scale.shape, dtype=bool)
+    if start is not None:
+        kept = record.scale >= start
+        if not np.any(kept):
+            raise MeasureError(f"{record.path}: nothing at or after {start:.9g} s")
+    scale = record.scale[kept]
     worst = None
     for device in devices:
-        traces = {net: _trace(record, net) for net in set(device.nets)}
+        traces = {net: _trace(record, net)[kept] for net in set(device.nets)}
         for first, second in itertools.combinations(sorted(traces), 2):
             across = np.abs(traces[first] - traces[second])
             index = int(np.argmax(across))
             if worst is None or across[index] > worst.volts:
                 worst = Stress(float(across[index]), device.name,
-                               (first, second), float(record.scale[index]))
+                               (first, second), float(scale[index]))
     if worst is None:
-        worst = Stress(0.0, devices[0].name, (), float(record.scale[0]))
+        worst = Stress(0.0, devices[0].name, (), float(scale[0]))
     return worst

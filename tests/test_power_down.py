@@ -529,6 +529,16 @@ def test_largest_stress_sign_does_not_matter():
     assert largest_stress(small_record(), devices).volts == pytest.approx(1.5)
 
 
+def test_largest_stress_from_a_start_time():
+    devices = [Device("m1", "sky130_fd_pr__nfet_01v8", ("a", "b"))]
+    stress = largest_stress(small_record(), devices, start=1.5e-9)
+    assert stress.volts == pytest.approx(1.3)
+    assert stress.time == 2e-9
+    assert largest_stress(small_record(), devices, start=0.0).volts == pytest.approx(1.5)
+    with pytest.raises(MeasureError, match="nothing at or after"):
+        largest_stress(small_record(), devices, start=3e-9)
+
+
 def test_largest_stress_refuses_missing_input():
     with pytest.raises(MeasureError, match="no vector for net d"):
         largest_stress(small_record(), [Device("m1", "x", ("a", "d"))])
