@@ -24,8 +24,12 @@ XCqn  qn   vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * IF coupling
 * 3 pF, so the larger IF gate divides off less of the IF, and 5 kohm, a 15 ns time constant
-XCcp  igp  qp  sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-XCcn  ign  qn  sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* Each capacitor is two equal units, because the kit's generator stops at 30 um a side.
+* Two 27.31 um squares hold the capacitance of one 38.7 um square at tt.
+XCcp1 igp  qp  sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+XCcp2 igp  qp  sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+XCcn1 ign  qn  sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
+XCcn2 ign  qn  sky130_fd_pr__cap_mim_m3_1 w=27.31 l=27.31
 XRbp  igp  vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 XRbn  ign  vgif vss sky130_fd_pr__res_high_po w=0.69 l=9.5
 
