@@ -1,0 +1,430 @@
+# ----------------------------------------------------------------------------
+# dl_loads_iq.tcl  layout of one quadrature path's loads
+# ----------------------------------------------------------------------------
+
+# Device sizes, as in cells/dl_loads_iq.spice
+set if_unit    {l 0.83 guard 0}
+set quad_load  {l 3.48 guard 0}
+set bias_res   {l 9.5  guard 0}
+set couple_cap {w 27.31 l 27.31}
+set filter_cap {w 21 l 21}
+
+# IF array, left to right: name, top net, bottom net
+# p and n alternate as p n n p, and the n side is the mirror image of the p
+# side. The load strings sit at both ends and the degeneration in the
+# middle, each group of each side with its centroid within half a pitch of
+# the array's centre. The upper degeneration units are turned, so that dp
+# and dn are reached from the top.
+set if_array {
+    xrip1  vdd  lp1
+    xrin6  ifn  ln5
+    xrin5  ln4  ln5
+    xrip2  lp2  lp1
+    xrip3  lp2  lp3
+    xrin4  ln4  ln3
+    xrsn1  dn   isn
+    xrsp1  dp   isp
+    xrsp4  dp   vss
+    xrsn4  dn   vss
+    xrsn5  dn   vss
+    xrsp5  dp   vss
+    xrsp2  dp   isp
+    xrsn2  dn   isn
+    xrsn6  dn   vss
+    xrsp6  dp   vss
+    xrsp7  dp   vss
+    xrsn7  dn   vss
+    xrsn3  dn   isn
+    xrsp3  dp   isp
+    xrip4  lp4  lp3
+    xrin3  ln2  ln3
+    xrin2  ln2  ln1
+    xrip5  lp4  lp5
+    xrip6  ifp  lp5
+    xrin1  vdd  ln1
+}
+
+# m2 tracks above and below the array, nearest first
+# vgif, then the quad drains, run on two more tracks above these.
+set top_tracks    {dp dn {lp2 ln2} {lp4 ln4} {ifn ifp} vdd}
+set bottom_tracks {isp isn {lp1 ln1} {lp5 ln5} lp3 ln3}
+
+# Quad loads, left to right: name, position in pitches, bottom net, top net
+# The n side is the mirror image of the p side, so both drains see the
+# same wiring.
+set quad_row {
+    dummy_quad_left   -3.5  vdd  {}
+    xrlp2             -2.5  qp   lqp
+    xrln1             -1.5  vdd  lqn
+    xrlp3             -0.5  qp   lqp
+    xrln3              0.5  qn   lqn
+    xrlp1              1.5  vdd  lqp
+    xrln2              2.5  qn   lqn
+    dummy_quad_right   3.5  vdd  {}
+}
+
+# Generated resistors: poly width, height with its two 2.08 heads, and the
+# span of each m1 terminal from its end of the poly
+set res_width(if)    5.73
+set res_width(quad)  2.85
+set res_width(bias)  0.69
+foreach {kind size} [list if $if_unit quad $quad_load bias $bias_res] {
+    set res_height($kind) [expr {[dict get $size l] + 2 * 2.08}]
+}
+set pad_span(if)     {0.06 2.105}
+set pad_span(quad)   {0.06 2.105}
+set pad_span(bias)   {0.03 2.135}
+
+# Generated MIM: its m3 box is 1.86 wider and 0.4 taller than w and l, and
+# the top plate's middle sits 0.73 from the box's middle, away from the strip.
+set cap_extra  1.86
+set cap_skew   0.73
+
+set res_gap    1.4
+set cap_gap    1.6
+set stub_width 0.4
+
+source layout/draw.tcl
+
+# ----------------------------------------------------------------------------
+# Local helpers
+# ----------------------------------------------------------------------------
+
+# Resistor with its poly centred on x and its lower end at y
+proc resistor {name device values kind cx y} {
+    global res_width resistor_at
+    passive $name $device $values [expr {$cx - $res_width($kind) / 2.0}] $y
+    set resistor_at($name) [list $cx $y $kind]
+}
+
+# y of the middle of a terminal pad
+proc terminal {name side} {
+    global res_height pad_span resistor_at
+    lassign $resistor_at($name) cx y kind
+    lassign $pad_span($kind) inset reach
+    set middle [expr {($inset + $reach) / 2.0}]
+    if {$side eq "top"} {
+        expr {$y + $res_height($kind) - $middle}
+    } else {
+        expr {$y + $middle}
+    }
+}
+
+proc res_x {name} {
+    global resistor_at
+    lindex $resistor_at($name) 0
+}
+
+# m1 stub from a terminal to an m2 track
+proc tap {name side y} {
+    global stub_width
+    set x [res_x $name]
+    vertical m1 $x [terminal $name $side] $y $stub_width
+    via via1 $x $y v
+}
+
+# Resistor turned to lie along x, its poly centred on (cx, cy)
+proc lying_resistor {name device values kind cx cy} {
+    global lying_at
+    set box [generate $name $device $values clockwise]
+    lassign $box x0 y0 x1 y1
+    put_cell $name $box [expr {$cx - ($x1 - $x0) / 2.0}] [expr {$cy - ($y1 - $y0) / 2.0}]
+    set lying_at($name) [list $cx $cy $kind]
+}
+
+# x of the middle of the terminal pad at one end (-1 left, 1 right)
+proc lying_pad {name end} {
+    global res_height pad_span lying_at
+    lassign $lying_at($name) cx cy kind
+    lassign $pad_span($kind) inset reach
+    expr {$cx + $end * ($res_height($kind) / 2.0 - ($inset + $reach) / 2.0)}
+}
+
+proc lying_tap {name end y} {
+    global stub_width lying_at
+    set x [lying_pad $name $end]
+    vertical m1 $x [lindex $lying_at($name) 1] $y $stub_width
+    via via1 $x $y v
+}
+
+# Both terminals of a dummy joined on m1
+proc short_out {name} {
+    global res_width res_height pad_span resistor_at
+    lassign $resistor_at($name) cx y kind
+    set half [expr {$res_width($kind) / 2.0 - 0.02}]
+    set inset [lindex $pad_span($kind) 0]
+    rect m1 [expr {$cx - $half}] [expr {$y + $inset}] [expr {$cx + $half}] \
+        [expr {$y + $res_height($kind) - $inset}]
+}
+
+# MIM unit with its m3 box from x0 to x0 + width, flipped on the n side
+proc capacitor {name values x0 y flip} {
+    global cap_box cap_flip
+    set box [passive $name cap_mim_m3_1 $values $x0 $y]
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set cap_box($name) $box
+    set cap_flip($name) $flip
+    return $box
+}
+
+# x of the top plate's middle
+proc top_plate_x {name} {
+    global cap_box cap_flip cap_skew
+    lassign $cap_box($name) x0 y0 x1 y1
+    set offset [expr {($x1 - $x0) / 2.0 - $cap_skew}]
+    expr {$cap_flip($name) ? $x1 - $offset : $x0 + $offset}
+}
+
+# Top plate down to an m2 track: m4 out of the cap, via3 below its m3, m3 on
+# The via3 lands 1.4 below the bottom plate, because other m3 must keep
+# 1.34 from the MIM and 1.2 from the bottom plate.
+proc top_plate_tap {name x y} {
+    global cap_box
+    set cap_y [lindex $cap_box($name) 1]
+    set drop [expr {$cap_y - 1.6}]
+    vertical m4 $x [expr {$cap_y + 0.8}] $drop
+    via via3 $x $drop
+    vertical m3 $x $drop $y
+    via via2 $x $y
+}
+
+# Bottom plate down to an m2 track on m3
+proc bottom_plate_tap {name x y} {
+    global cap_box
+    vertical m3 $x [expr {[lindex $cap_box($name) 1] + 0.5}] $y
+    via via2 $x $y
+}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+load dl_loads_iq -silent
+units microns
+box values 0 0 0 0
+
+# IF loads and degeneration: one array of like units, dummies at both ends
+set if_pitch [expr {$res_width(if) + $res_gap}]
+set if_count [expr {[llength $if_array] / 3 + 2}]
+set if_x0 [expr {-($if_count - 1) * $if_pitch / 2.0}]
+set bottom_count [llength $bottom_tracks]
+for {set k 1} {$k <= $bottom_count} {incr k} {
+    set b_y($k) [expr {$margin + ($bottom_count - $k) * $line_pitch}]
+}
+set if_y [expr {$b_y(1) + 0.8}]
+set names [concat dummy_if_left [lmap {name top bottom} $if_array {set name}] dummy_if_right]
+foreach name $names {
+    resistor $name res_high_po_5p73 $if_unit if $if_x0 $if_y
+    set if_x0 [expr {$if_x0 + $if_pitch}]
+}
+set if_left [expr {[res_x dummy_if_left] - $res_width(if) / 2.0}]
+set if_right [expr {-$if_left}]
+
+set top_count [llength $top_tracks]
+for {set k 1} {$k <= $top_count + 2} {incr k} {
+    set t_y($k) [expr {$if_y + $res_height(if) + 0.75 + ($k - 1) * $line_pitch}]
+}
+set vdd_y $t_y($top_count)
+set vgif_y $t_y([expr {$top_count + 1}])
+set drain_y $t_y([expr {$top_count + 2}])
+
+# Quad loads side by side with a dummy at each end
+# Each load stays one unit, as in dl_loads, so the series unit and the
+# parallel pair have the same heads per unit and the same temperature
+# coefficient.
+set quad_pitch [expr {$res_width(quad) + $res_gap}]
+set row_y [expr {$drain_y + 0.75}]
+foreach {name position bottom top} $quad_row {
+    resistor $name res_high_po_2p85 $quad_load quad [expr {$position * $quad_pitch}] $row_y
+}
+set quad_left [expr {[res_x dummy_quad_left] - $res_width(quad) / 2.0}]
+
+# Cap row: Ccp1 Ccp2 Cqp Cqn Ccn2 Ccn1
+# The n side is the mirror image of the p side, bottom plate strips facing
+# the axis.
+set lq_y(1) [expr {$row_y + $res_height(quad) + 0.75}]
+set lq_y(2) [expr {$lq_y(1) + $line_pitch}]
+set c2_y [expr {$lq_y(2) + $line_pitch}]
+set c1_y [expr {$c2_y + $line_pitch}]
+set cap_y [expr {$c1_y + 2.5}]
+set x [expr {$cap_gap / 2.0}]
+foreach {p n values} [list xcqp xcqn $filter_cap xccp2 xccn2 $couple_cap xccp1 xccn1 $couple_cap] {
+    set width [expr {[dict get $values w] + $cap_extra}]
+    capacitor $p $values [expr {-$x - $width}] $cap_y 0
+    capacitor $n $values $x $cap_y 1
+    set x [expr {$x + $width + $cap_gap}]
+}
+set x [expr {$x - $cap_gap}]
+set cap_top [lindex $cap_box(xccp1) 3]
+
+# Bias resistors under the middle of each side's coupling pair
+# They lie along x, so that the row keeps the height of the quad loads.
+set bias_x [expr {(-[top_plate_x xccp1] - [top_plate_x xccp2]) / 2.0}]
+set bias_y [expr {$row_y + $res_height(quad) / 2.0}]
+lying_resistor xrbp res_high_po_0p69 $bias_res bias [expr {-$bias_x}] $bias_y
+lying_resistor xrbn res_high_po_0p69 $bias_res bias $bias_x $bias_y
+
+# Ring edges
+set edge [expr {max($x, $if_right) + $margin}]
+set ring_top [expr {$cap_top + $margin}]
+
+# ----------------------------------------------------------------------------
+# IF array wiring
+# ----------------------------------------------------------------------------
+
+foreach {name top bottom} $if_array {
+    lappend units_of($top,top) $name
+    lappend units_of($bottom,bottom) $name
+}
+
+foreach {side tracks} [list top $top_tracks bottom $bottom_tracks] {
+    set k 0
+    foreach group $tracks {
+        incr k
+        set y [expr {$side eq "top" ? $t_y($k) : $b_y($k)}]
+        foreach net $group {
+            set xs {}
+            foreach name $units_of($net,$side) {
+                tap $name $side $y
+                lappend xs [res_x $name]
+            }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+
+            # IF outputs run out to the array ends
+            if {$net eq "ifn"} {set x0 $if_left}
+            if {$net eq "ifp"} {set x1 $if_right}
+            horizontal m2 $y $x0 $x1
+            set span($net) [list $y $x0 $x1]
+        }
+    }
+}
+
+# Lower degeneration units to the ring below, on wide m1
+foreach name $units_of(vss,bottom) {
+    vertical m1 [res_x $name] 0.0 [terminal $name bottom] 1.0
+}
+
+# End dummies to the side ring
+foreach {name x} [list dummy_if_left [expr {-$edge}] dummy_if_right $edge] {
+    short_out $name
+    set y [expr {$if_y + $res_height(if) / 2.0}]
+    horizontal m1 $y [res_x $name] $x 0.6
+}
+
+# ----------------------------------------------------------------------------
+# Quad load and bias wiring
+# ----------------------------------------------------------------------------
+
+# Loads and dummies from vdd, drains below the row, middles above it
+foreach {name position bottom top} $quad_row {
+    if {$bottom eq "vdd"} {
+        tap $name bottom $vdd_y
+    } else {
+        tap $name bottom $drain_y
+        lappend quad_xs($bottom) [res_x $name]
+    }
+    if {$top eq ""} {
+        short_out $name
+    } else {
+        lappend quad_top($top) $name
+    }
+}
+foreach {net k} {lqp 1 lqn 2} {
+    set xs {}
+    foreach name $quad_top($net) {
+        tap $name top $lq_y($k)
+        lappend xs [res_x $name]
+    }
+    set span($net) [list $lq_y($k) [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
+                        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+    horizontal m2 {*}$span($net)
+}
+
+# Drains out past the dummies and up to their cap track on m1
+set riser_x [expr {$quad_left - 0.9}]
+set d_x1 [expr {[tcl::mathfunc::max {*}$quad_xs(qp)] + 0.3}]
+foreach sign {1 -1} {
+    set x [expr {$sign * $riser_x}]
+    horizontal m2 $drain_y [expr {$sign * ($riser_x - 0.3)}] [expr {$sign * $d_x1}]
+    vertical m1 $x $drain_y $c2_y $stub_width
+    via via1 $x $drain_y v
+    via via1 $x $c2_y v
+}
+
+# Bias resistors: vgif at the inner ends, the IF gates at the outer ones
+lying_tap xrbp 1 $vgif_y
+lying_tap xrbn -1 $vgif_y
+set vgif_x [expr {[lying_pad xrbn -1] + 0.3}]
+horizontal m2 $vgif_y [expr {-$vgif_x}] $vgif_x
+
+# ----------------------------------------------------------------------------
+# Capacitor wiring
+# ----------------------------------------------------------------------------
+# The coupling top plates (igp, ign) take the upper track and their bottom
+# plates (qp, qn) the lower one. The filter caps have the drain on the top
+# plate and vdd on the bottom plate, which reaches the vdd track on m3.
+
+set bottom_offset 6.0
+foreach {name sign} {xccp1 -1 xccp2 -1 xccn1 1 xccn2 1} {
+    set x [top_plate_x $name]
+    top_plate_tap $name $x $c1_y
+    bottom_plate_tap $name [expr {$x - $sign * $bottom_offset}] $c2_y
+    lappend top_xs($sign) $x
+    lappend bottom_xs($sign) [expr {$x - $sign * $bottom_offset}]
+}
+set filter_x [top_plate_x xcqp]
+top_plate_tap xcqp $filter_x $c2_y
+top_plate_tap xcqn [expr {-$filter_x}] $c2_y
+set supply_x [expr {[lindex $cap_box(xcqp) 0] + 2.5}]
+bottom_plate_tap xcqp $supply_x $vdd_y
+bottom_plate_tap xcqn [expr {-$supply_x}] $vdd_y
+
+lying_tap xrbp -1 $c1_y
+lying_tap xrbn 1 $c1_y
+
+set q_x0 [expr {[tcl::mathfunc::min {*}$bottom_xs(-1)] - 0.3}]
+set q_x1 [expr {max($filter_x, $riser_x) + 0.3}]
+set g_x0 [expr {min([tcl::mathfunc::min {*}$top_xs(-1)], [lying_pad xrbp -1]) - 0.3}]
+set g_x1 [expr {[tcl::mathfunc::max {*}$top_xs(-1)] + 0.3}]
+horizontal m2 $c2_y $q_x0 $q_x1
+horizontal m2 $c2_y [expr {-$q_x1}] [expr {-$q_x0}]
+horizontal m2 $c1_y $g_x0 $g_x1
+horizontal m2 $c1_y [expr {-$g_x1}] [expr {-$g_x0}]
+
+# ----------------------------------------------------------------------------
+# Substrate ring
+# ----------------------------------------------------------------------------
+
+lassign [close_cell $edge $ring_top] x0 y0 x1 y1
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+# Ports carry the schematic's order.
+
+line_pin qp   m2 $c2_y $q_x0 $q_x1 0.3 1
+line_pin qn   m2 $c2_y [expr {-$q_x1}] [expr {-$q_x0}] 0.3 2
+line_pin igp  m2 $c1_y $g_x0 $g_x1 0.3 3
+line_pin ign  m2 $c1_y [expr {-$g_x1}] [expr {-$g_x0}] 0.3 4
+line_pin vgif m2 $vgif_y [expr {-$vgif_x}] $vgif_x 0.3 5
+set index 5
+foreach net {ifp ifn isp isn vdd} {
+    lassign $span($net) y xa xb
+    line_pin $net m2 $y $xa $xb 0.3 [incr index]
+}
+line_pin vss  m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width 11
+foreach net {lp1 lp2 lp3 lp4 lp5 ln1 ln2 ln3 ln4 ln5 dp dn lqp lqn} {
+    lassign $span($net) y xa xb
+    pin $net m2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+write_cell dl_loads_iq
