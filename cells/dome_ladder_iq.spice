@@ -19,6 +19,7 @@ Xloadq qqp qqn igqp igqn vgif ifqp ifqn isqp isqn vdd vss           dl_loads_iq
 * Wire loads, estimated
 * Each phase line and quad drain line reaches two 16-finger switches on
 * opposite sides of the interleaved quads.
+* dl_loads_iq's own wiring is extracted with it, and these estimates hold none of it.
 Cwire_gp    gp    vss 10f
 Cwire_gn    gn    vss 10f
 Cwire_xip   xip   vss 5f
