@@ -356,6 +356,19 @@ slope is 2.98 to 3.04 at every corner. At -20 dBm the row's window of 50 to
 +2.34 dBm) and 0.22 dB lower at ss_cold, so the row's figure errs low and
 its bench is unchanged.
 
+2.18 Start-up kick read as stress
+---------------------------------
+
+The first lo_stress_iq bench read the largest device voltage over the
+whole run, and found 2.07 to 2.13 V at four corners, each on a switch gate
+within the first nanosecond. The run starts from the operating point with
+the LO stopped, and the first full-swing phase edges kick the switch gates
+through their couplings before the gate bias and vglo settle. With the LO
+running in steady state the gates peak at 1.88 V at ss_cold. The bench now
+runs 40 ns at each LO frequency and reads from 20 ns, four time constants
+of the gate bias, where vglo is still settling down by a few millivolts, so
+the figure errs high.
+
 3. Attempts at missed limits
 ============================
 
@@ -481,6 +494,23 @@ high, against the rule that no switch sits in a signal path, and were not
 kept. Attempt 2 is kept, because it gives the rail a defined state. The
 row is met at tt, ss_cold, ss_hot and ss_hot_lowrc, where vdd is at most
 1.8 V, and stays unmet at ff_cold on signoff/pending.
+
+3.6 Image rejection sigma of the quadrature version, attempts 1 to 3
+-------------------------------------------------------------------
+
+The contribution table (ported-design note, section 9) predicts I/Q
+sigmas of 0.062 dB and 0.223 degrees at tt and 0.081 dB and 0.317 degrees
+at ss_cold, against 0.046 dB and 0.15 degrees. Three resizes were judged on
+patched copies of the schematics with ``make iq-contribution-attempts``.
+Larger resistor units in dl_loads_iq (attempt 1) met the gain target at tt
+for area alone. The LO inverter and phase-gate NMOS at four times the area
+(attempt 2) brought the gain sigma at ss_cold to 0.050 dB for 1.18 mW.
+Switches twice as wide (attempt 3) met both targets at tt (0.034 dB,
+0.134 degrees) but left the phase at ss_cold at 0.261 degrees and cost
+0.9 dB of gain at ss_hot_lowrc and 1.54 mW in all. The phase at ss_cold is
+set by the switch thresholds against the slow phase edges, and faster
+edges need phase-gate power that the 22 mW row does not leave. No attempt
+is adopted yet, and the image-rejection stretch row stays pending.
 
 4. Layout failures
 ==================

@@ -439,3 +439,103 @@ mixer before power-down. In the clean-clone CI run at commit 6809085, with
 power-down in place, the margins are 1.73 dB of gain at ss_hot_lowrc and
 0.77 mW of power at tt; the datasheet's specification table gives every
 figure of that run.
+
+9. Image rejection of the quadrature version
+============================================
+
+9.1 Budget
+----------
+
+With an I/Q gain error e (as a ratio less one) and a phase error p (in
+radians), the image lies about (e^2 + p^2)/4 below the wanted tone, so
+40 dB of image rejection needs sqrt(e^2 + p^2) of 0.02 or less. The design
+target is a sigma, not the worst of ten samples: 0.046 dB of gain error and
+0.15 degrees of phase error or less at tt and ss_cold, which puts one sample
+in about fifty under 40 dB.
+
+9.2 Contribution table
+----------------------
+
+``make iq-contributions`` (sweeps/iq_contributions.py) offsets one device
+of each matched group by one sigma of its own mismatch in a copy of the
+tree: a DC source in series with the gate for a threshold, a step of length
+for a resistor and of both sides for a MIM. The sigmas follow the kit's
+matching constants as its model library applies them: 3.356 mV um over the
+square root of the gate area for nfet_01v8 (with the subcircuit's shape
+factors), 5.856 mV um for pfet_01v8, 0.47% um for the MIM's area, and for
+res_high_po 2.06% um for the body and 6.3% um^0.5 for its head. The nominal
+image-rejection bench (RF 3.0 GHz, LO 2.9 GHz, no samples, every cell a
+schematic) gives the I/Q gain and phase error, less those of a copy with no
+offset. A 0 V source on one switch gate moves neither by more than
+0.0001 dB and 0.0001 degrees. A group's sigma is the error of its one
+device times the square root of the number of its devices, and the
+root-sum-square over the groups predicts the sigmas of the samples. The
+table from the record of 2026-12-24 (sweeps/results/iq_contributions.txt),
+made on the schematics of commit dbef773, before the IF couplings of
+dl_loads_iq were split into two units each, is listed below, in dB and
+degrees of group sigma.
+
+================================  ========  ===  ===============  ===============
+Group                             One sig.  n    tt (dB, deg)     ss_cold
+================================  ========  ===  ===============  ===============
+LO inverter PMOS                  1.58 mV   4    0.016, 0.019     0.029, 0.056
+LO inverter NMOS                  2.73 mV   4    0.021, 0.014     0.045, 0.049
+LO feedback resistors             0.78 %    4    0.002, 0.002     0.003, 0.006
+Phase gate outer PMOS             2.76 mV   4    0.006, 0.008     0.009, 0.020
+Phase gate inner PMOS             2.76 mV   4    0.008, 0.007     0.015, 0.008
+Phase gate NMOS, first input      5.36 mV   4    0.001, 0.001     0.000, 0.003
+Phase gate NMOS, second input     5.36 mV   4    0.022, 0.035     0.029, 0.071
+Switches                          1.50 mV   8    0.005, 0.158     0.025, 0.246
+IF pairs                          0.65 mV   4    0.006, 0.002     0.006, 0.002
+Quad loads, series unit           0.92 %    4    0.035, 0.126     0.028, 0.147
+Quad loads, parallel units        0.92 %    8    0.012, 0.045     0.010, 0.052
+IF bias resistors                 0.92 %    4    0.009, 0.065     0.008, 0.060
+IF load units                     1.34 %    24   0.016, 0.026     0.014, 0.025
+IF degeneration, three units      1.34 %    12   0.024, 0.004     0.024, 0.004
+IF degeneration, four units       1.34 %    16   0.015, 0.003     0.016, 0.002
+Predicted sigma                                  0.062, 0.223     0.081, 0.317
+================================  ========  ===  ===============  ===============
+
+The LO input couplings, the phase couplings and bias resistors, the quad
+drain capacitors and the IF couplings each give 0.001 dB and 0.005 degrees
+or less and are left out of the table. The RF pair and the sub-tail feed
+both paths alike and give no I/Q error.
+
+Gain error comes mostly from the LO chain. The phase gates' outputs are
+slew-limited half-sines that do not reach the rail at ss_cold, so the
+amplitude of each phase, and with it the switch drive and the path's gain,
+follows the strength of its gate and of the inverter that drives it. Phase
+error comes from the switches, whose threshold moves the instant at which
+the slow phase edge turns them on, and from the quad loads, whose
+resistance sets the IF pole with the 0.9 pF drain filter and so the phase
+at 100 MHz. At tt both sigmas are above target, the phase by half again.
+
+9.3 Resize attempts
+-------------------
+
+Three resizes were judged with the same table on patched copies (``make
+iq-contribution-attempts``, sweeps/attempts/irr_attempt_1.patch to
+irr_attempt_3.patch), each with the quadrature power at tt and the lower
+path's gain at 2.4 GHz and ss_hot_lowrc. The results are listed in the
+following table.
+
+=========================================  ===============  ===============  ==========  ==========
+Attempt                                    tt (dB, deg)     ss_cold          Power (mW)  Gain (dB)
+=========================================  ===============  ===============  ==========  ==========
+None                                       0.062, 0.223     0.081, 0.317     20.25       7.44
+1 Resistor units of dl_loads_iq, larger    0.042, 0.177     0.070, 0.280     20.25       7.45
+2 And LO inverter and phase NMOS 4x area   0.034, 0.180     0.050, 0.271     21.43       7.41
+3 And switches twice as wide               0.034, 0.134     0.053, 0.261     21.79       6.54
+=========================================  ===============  ===============  ==========  ==========
+
+Attempt 1 costs area only and meets the gain target at tt. Attempt 2 halves
+the LO chain's gain terms for 1.18 mW, but the phase at ss_cold stays near
+0.27 degrees, set by the switches. Twice the switch width in attempt 3
+lowers their threshold sigma by the square root of 2, but the heavier gate
+slows the phase edges at ss_cold by about as much, so the switches' phase
+term falls only from 0.249 to 0.231 degrees there, while the gain at
+ss_hot_lowrc falls by 0.9 dB. The phase target at ss_cold would need faster
+phase edges at the switch gates, that is stronger phase gates, whose power
+the 22 mW row does not leave (R25). None of the attempts is adopted in the
+schematics yet. Attempt 1 is the first to take, with the drawn loads'
+next revision, because it costs neither power nor gain.
