@@ -22,9 +22,9 @@ quadrature version named in their rows, on its schematic netlists, and
 those of R23 and R24 from the clean-clone CI run named in their rows, with
 every leaf cell of the single mixer drawn. Results of R25 to R29 come from
 the clean-clone CI run at commit 6809085, with power-down in place, and the
-records and runs named in their rows. R28 and the quadrature parts of R25
-come with the drawn quadrature cells, which are the next step; their rows
-say what has been run so far.
+records and runs named in their rows. The quadrature parts of R25 come with
+the drawn quadrature cells, and R28 gives the contribution table and the
+fifty samples, run while those cells were being drawn.
 
 2. Findings
 ===========
@@ -441,16 +441,25 @@ following table.
      - A one-sigma contribution table of each matched group, predicted
        sigmas of 0.046 dB and 0.15 degrees or less at tt and ss_cold, and
        50 recorded samples at tt and ss_cold with at most one under 40 dB.
-     - Comes with the drawn quadrature cells: the contribution table as a
-       make target and ``make iq-mismatch`` with 50 samples. So far
-       ``make iq-draws`` (sweeps/results/iq_draws.txt).
-     - Not yet run: the contribution table and the 50 samples. ``make
-       iq-draws`` at commit 6333741 showed that the same seed gives every
-       quadrature transistor another threshold offset once dl_bias and
-       dl_rf_input are extracted, since the kit draws one Gaussian per
-       instance in netlist order (README, section 3). With power-down,
-       which added devices to dl_bias, the worst of ten at ss_cold moved
-       again, to 38.79 dB (sample 5), and the stretch row stays pending.
+     - ``make iq-contributions`` and ``make iq-contribution-attempts``
+       (sweeps/results/iq_contributions.txt, irr_attempt_1.txt to
+       irr_attempt_3.txt); ``make iq-irr-50`` (sweeps/results/
+       iq_irr_50.txt); ``make iq-draws``.
+     - The contribution table (ported-design note, section 9, commit
+       dbef773) predicts sigmas of 0.062 dB and 0.223 degrees at tt and
+       0.081 dB and 0.317 degrees at ss_cold. Gain error comes mostly from
+       the LO inverters and the phase gates' second-input NMOS, phase error
+       from the switches and the quad loads. Fifty samples at each corner
+       (``make iq-irr-50``, dl_bias, dl_rf_input and dl_loads_iq
+       extracted) give 0.077 dB and 0.20 degrees at tt and 0.096 dB and
+       0.25 degrees at ss_cold, within about 25% of the prediction, with 3
+       and 4 samples under 40 dB (worst 37.77 and 35.01 dB). Three resize
+       attempts reached 0.050 dB and 0.261 degrees at best at ss_cold, the
+       phase held by the switches against the slow phase edges, for
+       1.54 mW and 0.9 dB of gain; none is adopted yet, and the stretch row
+       stays pending (failure notes, section 3.6). ``make iq-draws`` had
+       shown that the same seed gives every quadrature transistor another
+       threshold offset once a shared cell's device count changes.
    * - R29
      - With every cell extracted, a long wake-up row, the shut-down and
        off-current rows of both versions and the stress row would have

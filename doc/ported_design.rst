@@ -510,6 +510,13 @@ the slow phase edge turns them on, and from the quad loads, whose
 resistance sets the IF pole with the 0.9 pF drain filter and so the phase
 at 100 MHz. At tt both sigmas are above target, the phase by half again.
 
+Fifty mismatch samples at each corner (``make iq-irr-50``, record of
+2026-12-24 at commit 17f74e7 with dl_bias, dl_rf_input and dl_loads_iq
+extracted) give sigmas of 0.077 dB and 0.20 degrees at tt and 0.096 dB and
+0.25 degrees at ss_cold. The gain sigma is about 25% above the prediction
+and the phase sigma 10 to 20% under it. Three samples at tt and four at
+ss_cold lie under 40 dB, the worst at 37.77 and 35.01 dB.
+
 9.3 Resize attempts
 -------------------
 
