@@ -369,11 +369,11 @@ nf-attempts:
 # lo_isolation_iq rows.
 
 .PHONY: iq-sweeps iq-trial iq-margins iq-power-blocks iq-mismatch iq-draws \
-        iq-contributions iq-contribution-attempts iq-irr-50 iq-irr-50-list
+        iq-contributions iq-contribution-attempts iq-irr-50 iq-irr-50-list iq-lo-error
 
 IQ_OUT := build/sweeps/iq
 
-iq-sweeps: iq-trial iq-margins iq-power-blocks iq-mismatch iq-draws iq-contributions
+iq-sweeps: iq-trial iq-margins iq-power-blocks iq-mismatch iq-draws iq-contributions iq-lo-error
 
 iq-trial:
 	@$(call record,iq-trial,iq_trial,$(IQ_CONFIG),iq_trial,ss_cold$(comma)tt$(comma)ss_hot,-j $(JOBS) --out $(IQ_OUT)/trial)
@@ -419,6 +419,11 @@ iq-contribution-attempts:
 
 IQ_DRAWS := sp0_mv sp1_mv sp2_mv sp3_mv sn0_mv sn1_mv sn2_mv sn3_mv m1_mv m2_mv \
             mip_mv min_mv mqp_mv mqn_mv lo_nip_mv lo_nqp_mv ph_n0a_mv ph_n2a_mv
+
+# Nominal image rejection at every corner, and against the quadrature error
+# of the LO at the pins (Q lagging I by 90 degrees more lo_q_error)
+iq-lo-error: layout
+	@$(call record,iq-lo-error,iq_lo_error,$(IQ_CONFIG),iq_irr,$(subst $(space),$(comma),$(CORNERS)),--samples 0 --at lo_q_error=0$(comma)1$(comma)2$(comma)3 -j $(JOBS) --out $(IQ_OUT)/lo_error)
 
 # Fifty samples of image rejection at tt and ss_cold, against the sigmas that
 # the contribution table predicts

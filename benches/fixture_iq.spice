@@ -30,13 +30,15 @@ Vrfn2 rfsn2 rfsn  DC 0            SIN(0 {a_rf2} {f_rf2} 0 0 180)
 Rrfn  rfsn2 rfn   50
 
 * LO, I and Q, each two antiphase 50 ohm sources
+* lo_q_error adds to the Q LO's lag, in degrees, for the quadrature-error sweep.
+.param lo_q_error=0
 Vloip loisp 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 0)
 Rloip loisp loip  50
 Vloin loisn 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 180)
 Rloin loisn loin  50
-Vloqp loqsp 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 -90)
+Vloqp loqsp 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 {-90-lo_q_error})
 Rloqp loqsp loqp  50
-Vloqn loqsn 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 90)
+Vloqn loqsn 0     DC 0 SIN(0 {a_lo} {f_lo} 0 0 {90-lo_q_error})
 Rloqn loqsn loqn  50
 
 * IF loads
