@@ -13,7 +13,9 @@ set if_size     {w 120 l 0.3  nf 24}
 # Each I switch sits beside its Q twin, and the sn half is the mirror image of
 # the sp half with the same drain net. Each phase then takes one switch in
 # each row on opposite sides, so every phase, and the I and Q groups, have
-# their centroid at the middle of the array.
+# their centroid at the middle of the array. A dummy between the halves and
+# the twins drawn as mirror images give I and Q switches the same neighbours,
+# a dummy beside the gate strip and the twin beside the other end.
 set switches {
     xsp2  bottom  qin  g180  sp
     xsp3  bottom  qqn  g270  sp
@@ -44,8 +46,11 @@ set if_units {
 }
 
 # IF tracks from bottom to top, and the gate lines above the row
-set if_tracks {isip isqp ifip ifqp ifqn ifin isqn isin}
-set if_gates  {igip igqp igqn igin}
+# The I and Q nets keep to their own side of a vss shield. Side by side, I+
+# beside Q+ put a 90 degree image of each path into the other, 0.04 dB and
+# 0.45 deg of I/Q error on the extracted core.
+set if_tracks {isip ifip ifin isin vss isqn ifqn ifqp isqp}
+set if_gates  {igip igin vss igqp igqn}
 
 set lo_pitch 0.9
 set lo_width 0.3
@@ -73,7 +78,7 @@ set rf_fingers     [expr {[dict get $rf_size nf] / 2}]
 set if_fingers     [expr {[dict get $if_size nf] / 2}]
 set tail_fingers   [expr {[dict get $tail_size nf] / 2}]
 set switch_fingers [dict get $switch_size nf]
-if {2 * $if_half < 8 * $track_pitch || 2 * $switch_half < 4 * $track_pitch || 2 * $rf_half < 3 * $track_pitch} {
+if {2 * $if_half < [llength $if_tracks] * $track_pitch || 2 * $switch_half < 4 * $track_pitch || 2 * $rf_half < 3 * $track_pitch} {
     error "fingers too narrow for the m2 tracks"
 }
 
@@ -107,7 +112,11 @@ foreach {row_name cy} [list bottom $s1_cy top $s2_cy] {
     set members [list [list dummy_switch_${row_name}_left $switch_size 1 0]]
     foreach {name row drain gate source} $switches {
         if {$row eq $row_name} {
-            lappend members [list $name $switch_size $switch_fingers [expr {$source eq "sn"}]]
+            if {$source eq "sn" && [llength $members] == 3} {
+                lappend members [list dummy_switch_${row_name}_centre $switch_size 1 0]
+            }
+            set mirror [expr {($source eq "sn") != [string match qq* $drain]}]
+            lappend members [list $name $switch_size $switch_fingers $mirror]
         }
     }
     lappend members [list dummy_switch_${row_name}_right $switch_size 1 1]
@@ -147,6 +156,11 @@ foreach side {left right} {
     foreach name {tail rf switch_bottom switch_top if} {
         dummy dummy_${name}_$side $x
     }
+}
+
+# The middle dummies reach vss through the tap strip between the rows.
+foreach name {dummy_switch_bottom_centre dummy_switch_top_centre} {
+    rect m1 [left $name] [expr {[bottom $name] - $pad_reach}] [right $name] [expr {[top $name] + $pad_reach}]
 }
 
 # ----------------------------------------------------------------------------
@@ -205,10 +219,11 @@ via via2 0.0 $tail_high
 # ----------------------------------------------------------------------------
 # Switch wiring
 # ----------------------------------------------------------------------------
-# Sources sit on the even columns and take both ends. Each row has a source
-# track at either edge and its two drain tracks between them, the I drain on
-# the side of the phase lines in both rows, so qip and qin see the same
-# surroundings, as do qqp and qqn.
+# Sources sit on the even columns and take both ends. In each row a source
+# track runs between the two drain tracks, so that qip does not couple to
+# qqp, nor qin to qqn. The drain between the source tracks is I in the
+# bottom row and Q in the top row, so the two paths see the same
+# surroundings.
 
 set lo_mid [expr {($s1_cy + $s2_cy) / 2.0}]
 set index 0
@@ -230,17 +245,20 @@ foreach {name row drain gate source} $switches {
         set offset 0.6
     }
     set cy [get $name cy]
-    set rank [expr {[string match qi* $drain] ? 0.5 : -0.5}]
+    set rank [expr {[string match qi* $drain] == ($row eq "bottom") ? -0.5 : 1.5}]
     set drain_y($drain) [expr {$cy + $toward * $rank * $switch_step}]
-    set source_y($row) [list [expr {$cy - 1.5 * $switch_step}] [expr {$cy + 1.5 * $switch_step}]]
+    set source_y($row) [list [expr {$cy - $toward * 1.5 * $switch_step}] [expr {$cy + $toward * 0.5 * $switch_step}]]
     lappend drain_xs($drain) {*}[columns $name 1]
 
+    # Source tracks reach the middle dummy, so that they pass over the gate
+    # strips of I and Q switches alike.
+    set centre dummy_switch_${row}_centre
     set xs [columns $name 0]
     foreach y $source_y($row) {
         if {$source eq "sp"} {
-            track $y [expr {-$riser_x}] [expr {[lindex $xs end] + 0.15}] $xs
+            track $y [expr {-$riser_x}] [left $centre] $xs
         } else {
-            track $y [expr {[lindex $xs 0] - 0.15}] $riser_x $xs
+            track $y [right $centre] $riser_x $xs
         }
     }
 
@@ -267,7 +285,7 @@ foreach net {qip qin qqp qqn} {
 # sp and sn risers, mirror images of each other
 # Both start at the lower RF track, so they have equal length and each
 # crosses the other's track once.
-set riser_top [lindex $source_y(top) end]
+set riser_top [tcl::mathfunc::max {*}$source_y(top)]
 foreach {x rf_y} [list [expr {-$riser_x}] $sp_rf $riser_x $sn_rf] {
     vertical m3 $x $sp_rf $riser_top
     foreach y [concat $rf_y $source_y(bottom) $source_y(top)] {
@@ -297,12 +315,15 @@ for {set index 0} {$index <= [llength $phases]} {incr index} {
 # The middle of the array is over 15 um from the ring (LU.2). Every phase has
 # exactly one drop over the strip.
 tap_strip psd [expr {-$edge}] [expr {$lo_mid - 0.3}] $edge [expr {$lo_mid + 0.3}]
+rect m1 [left dummy_switch_bottom_centre] [top dummy_switch_bottom_centre] \
+        [right dummy_switch_top_centre] [bottom dummy_switch_top_centre]
 
 # ----------------------------------------------------------------------------
 # IF wiring
 # ----------------------------------------------------------------------------
-# Every unit has eight tracks across it, one per drain and source net, with
-# vias on its own two nets only. Sources take the even columns.
+# Every unit has a track of each of the eight drain and source nets across
+# it, with vias on its own two nets only. Sources take the even columns. The shields
+# reach the ring at both ends.
 
 set if_step [expr {2 * $if_half / double([llength $if_tracks])}]
 set index 0
@@ -318,10 +339,19 @@ foreach {name drain gate source} $if_units {
     stub $name top $if_gate_y($gate)
 }
 foreach net $if_tracks {
-    track $if_y($net) $if_x0 $if_x1 $if_xs($net)
+    if {$net ne "vss"} {
+        track $if_y($net) $if_x0 $if_x1 $if_xs($net)
+    }
 }
 foreach net $if_gates {
-    horizontal m2 $if_gate_y($net) $if_x0 $if_x1
+    if {$net ne "vss"} {
+        horizontal m2 $if_gate_y($net) $if_x0 $if_x1
+    }
+}
+foreach y [list $if_y(vss) $if_gate_y(vss)] {
+    horizontal m2 $y [expr {-$ring_x}] $ring_x
+    via via1 [expr {-$ring_x}] $y
+    via via1 $ring_x $y
 }
 
 # ----------------------------------------------------------------------------
