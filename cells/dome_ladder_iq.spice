@@ -17,23 +17,26 @@ Xloadi qip qin igip igin vgif ifip ifin isip isin vdd vss           dl_loads_iq
 Xloadq qqp qqn igqp igqn vgif ifqp ifqn isqp isqn vdd vss           dl_loads_iq
 
 * Wire loads, estimated
-* The drawn dl_core_iq holds the phase and quad drain lines across its switch
-* array, so only the wire between cells is left on those eight nets.
-* dl_loads_iq's own wiring is extracted with it, and these estimates hold none of it.
+* Each phase line and quad drain line reaches two 16-finger switches on
+* opposite sides of the interleaved quads. These are the estimates of the
+* quadrature cells as schematics, as CI simulates them. With the drawn cells
+* extracted (make iq-extracted) dl_core_iq holds 22.4 to 22.6 fF of each phase
+* line and 30.8 to 31.0 fF of each quad drain line itself, part of which these
+* estimates then count a second time, so the extracted figures err low on gain.
 Cwire_gp    gp    vss 10f
 Cwire_gn    gn    vss 10f
 Cwire_xip   xip   vss 5f
 Cwire_xin   xin   vss 5f
 Cwire_xqp   xqp   vss 5f
 Cwire_xqn   xqn   vss 5f
-Cwire_g0    g0    vss 5f
-Cwire_g90   g90   vss 5f
-Cwire_g180  g180  vss 5f
-Cwire_g270  g270  vss 5f
-Cwire_qip   qip   vss 5f
-Cwire_qin   qin   vss 5f
-Cwire_qqp   qqp   vss 5f
-Cwire_qqn   qqn   vss 5f
+Cwire_g0    g0    vss 20f
+Cwire_g90   g90   vss 20f
+Cwire_g180  g180  vss 20f
+Cwire_g270  g270  vss 20f
+Cwire_qip   qip   vss 20f
+Cwire_qin   qin   vss 20f
+Cwire_qqp   qqp   vss 20f
+Cwire_qqn   qqn   vss 20f
 Cwire_igip  igip  vss 5f
 Cwire_igin  igin  vss 5f
 Cwire_igqp  igqp  vss 5f
