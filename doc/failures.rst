@@ -676,6 +676,30 @@ to vdd. The trim adds about 17 ohm a finger of column resistance, which the
 extraction leaves out; a schematic run with those resistors added moved
 the gain at 2.4 GHz (ss_hot_lowrc) from 8.292 to 8.284 dB.
 
+4.14 I to Q coupling in the drawn quadrature core
+-------------------------------------------------
+
+The first drawn dl_core_iq gave 46.9 dB of nominal image rejection at tt
+(0.039 dB and -0.445 degrees of I/Q error), against 65.5 dB with the core
+as a schematic and the 50 dB that the wiring may take. Runs with groups of
+extracted capacitors removed from the netlist placed the cause on the IF
+nets, not on the phase lines: neighbouring I and Q tracks of the same
+polarity coupled by 3.1 to 7.0 fF (ifip to ifqp, isip to isqp, igip to
+igqp, qip to qqp). vss shields now run between the I and Q IF tracks and
+gate lines, and a source track lies between each switch row's I and Q
+drains, which brought the nominal image rejection to 67.5 dB. A middle
+dummy and mirrored twins alone had changed nothing (47.0 dB).
+
+4.15 Rules met in the quadrature core
+-------------------------------------
+
+The shield via stacks at the ring of dl_core_iq left too little m3 (m3
+area in both decks) and take a larger pad each. The middle of the switch
+array lay more than 15 um from a tap (LU.2), so a p-tap strip runs across
+the cell under the middle shield. The first phase lines ran the whole cell
+width at 30 fF each. They now stop at the array and run at minimum width
+on a wider pitch, at 22.4 to 22.6 fF, within 0.2 fF of each other.
+
 5. Power-down failures
 ======================
 
