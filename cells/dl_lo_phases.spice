@@ -42,6 +42,12 @@ XC1   g90  o90  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XC2   g180 o180 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XC3   g270 o270 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
+* Coupling row dummies
+* One at each end of the drawn row, so each coupling has a neighbour on both
+* sides. Both plates on vss.
+XCdl  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+XCdr  vss  vss  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+
 * Switch gate bias
 * 24 kohm from vglo on about 0.2 pF, under 10 ns at the high corners; a stopped LO
 * leaves every gate at vglo.
