@@ -48,7 +48,7 @@ Cwire_g270 g270 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2p 40n 0 0.2p
+tran 0.2p 28n 0 0.2p
 wrdata lo_phases_skew.data v(g0) v(g90) v(g180) v(g270)
 .endc
 

@@ -19,9 +19,11 @@ set gates {
     3  xin  xqn  o270  g270  xc3  xr3
 }
 
-# Input tracks between the rows, top down. Each input feeds two gates, and
+# Input tracks over the PMOS row, top down. Each input feeds two gates, and
 # xqn feeds the two end ones, so every track runs the whole row to keep the
-# four input nets alike. I and Q each take one outer and one inner track.
+# four input nets alike. Between the rows the tracks coupled each output to
+# the input that ends its phase by a different amount, which skewed the
+# falling edges by 0.4 ps at ss_cold, so no output metal runs near them now.
 set input_order {xip xqp xin xqn}
 
 # Column metal
@@ -79,8 +81,8 @@ set n_half [expr {[dict get $nmos_size w] / double([dict get $nmos_size nf]) / 2
 # and a generated cap has its plate 0.2 inside its box, its plate's m4 0.395
 # inside, and the m4 strip on the bottom plate on the right (unmirrored).
 set terminal_mid 1.08
-set channel      5.0
-set input_pitch  1.2
+set channel      2.4
+set input_pitch  1.8
 
 # Rows from the bottom: bias resistors, couplings, NMOS, input channel, PMOS
 set res_y0 [expr {$margin + 0.4}]
@@ -146,7 +148,7 @@ set tap_x0 [expr {[right xp3a] + 0.7}]
 set tap_x1 [expr {$tap_x0 + 0.6}]
 set well_x [expr {$tap_x1 + 0.3}]
 set edge   [expr {max($well_x, [lindex $cap_box(5) 2]) + $margin}]
-set ring_top [expr {$cy_p + $p_half + 0.5 + $margin}]
+set ring_top [expr {$cy_p + $p_half + $pad_reach + 0.9 + [llength $input_order] * $input_pitch + 0.15 + $margin}]
 
 # ----------------------------------------------------------------------------
 # PMOS row
@@ -212,22 +214,35 @@ foreach {k outer inner out g cap res} $gates {
 # Inputs
 # ----------------------------------------------------------------------------
 # Gate links on m1 from each PMOS bottom bar to the NMOS top bar below it,
-# each with one via to its input track.
+# and stubs from the PMOS top bar to the input track.
 
 set track_x0 [expr {[left xp0a] - 0.5}]
 set track_x1 [expr {[right xp3a] + 0.5}]
-set track_top [expr {$cy_p - $p_half - $pad_reach - 0.5}]
-set index 0
+set track_bottom [expr {$cy_p + $p_half + $pad_reach + 0.9 + $input_pitch / 2.0}]
+set index [llength $input_order]
 foreach net $input_order {
-    set input_y($net) [expr {$track_top - $index * $input_pitch}]
+    incr index -1
+    set input_y($net) [expr {$track_bottom + $index * $input_pitch}]
     horizontal m2 $input_y($net) $track_x0 $track_x1 $track_width
-    incr index
+}
+
+# Shields on vss between the tracks and beyond the outer ones, tied to the
+# ring's sides. Side by side, the four inputs coupled as a chain whose ends
+# (xip and xqn) barely coupled, and that alone skewed the phases by 0.6 ps
+# at ss_cold.
+for {set j 0} {$j <= [llength $input_order]} {incr j} {
+    set y [expr {$track_bottom + ($j - 0.5) * $input_pitch}]
+    horizontal m2 $y [expr {-$edge - $ring_width / 2.0}] [expr {$edge + $ring_width / 2.0}] $track_width
+    foreach sign {-1 1} {
+        via via1 [expr {$sign * ($edge + $ring_width / 2.0)}] $y v
+    }
 }
 
 foreach {k outer inner out g cap res} $gates {
     foreach {pmos nmos net} [list xp${k}a xn${k}b $outer xp${k}b xn${k}a $inner] {
         set x [get $pmos cx]
         vertical m1 $x [bar_y $nmos top] [bar_y $pmos bottom] 0.3
+        vertical m1 $x [bar_y $pmos top] $input_y($net) 0.3
         via via1 $x $input_y($net) v
     }
 }
@@ -254,7 +269,7 @@ foreach {k outer inner out g cap res} $gates {
         via $cut $x $y v
     }
     centred m3 $x $y 0.6 0.6
-    set g_tab($k) [list [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$cap_y0 - 0.3}]]
+    set g_tab($g) [list [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$cap_y0 - 0.3}]]
 }
 
 # Dummies: top plate joined to the bottom-plate strip, bottom plate on m3
@@ -286,8 +301,8 @@ foreach net {xip xin xqp xqn} {
     line_pin $net m2 $input_y($net) $track_x0 $track_x1 $track_width $index
     incr index
 }
-foreach {k outer inner out g cap res} $gates {
-    pin $g m4 {*}$g_tab($k) $index
+foreach net {g0 g90 g180 g270} {
+    pin $net m4 {*}$g_tab($net) $index
     incr index
 }
 line_pin vglo m2 $vglo_y [expr {$rx(0) - 0.3}] [expr {$rx(3) + 0.3}] 0.3 $index
