@@ -22,6 +22,8 @@ Xloadq qqp qqn igqp igqn vgif ifqp ifqn isqp isqn vdd vss           dl_loads_iq
 * dl_loads_iq's own wiring is extracted with it, and these estimates hold none of it.
 Cwire_gp    gp    vss 10f
 Cwire_gn    gn    vss 10f
+* Both ends of the inverter outputs are drawn and hold their own metal, so
+* these four are the wire between dl_lo_iq and dl_lo_phases alone.
 Cwire_xip   xip   vss 5f
 Cwire_xin   xin   vss 5f
 Cwire_xqp   xqp   vss 5f
