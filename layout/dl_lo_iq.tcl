@@ -275,8 +275,8 @@ foreach {mp mn cap res in out lo fb} $inverters {
 
     set x [get $mn cx]
     vertical m1 $x [bar_y $mn top] [bar_y $mp bottom] 0.3
-    set sign [expr {[get $mn mirror] ? -1 : 1}]
-    set riser($out) [expr {$x + $sign * 0.48}]
+    set xs [columns $mn 1]
+    set riser($out) [expr {[get $mn mirror] ? [lindex $xs 0] : [lindex $xs end]}]
     vertical m2 $riser($out) $n_xo_y $p_xo_y 0.3
 }
 
