@@ -181,6 +181,7 @@ foreach {k outer inner out g cap res} $gates {
     # Middle node
     set xs [lsort -real [concat [columns $pa 1] [columns $pb 0]]]
     track $p_mid_y [lindex $xs 0] [lindex $xs end] $xs
+    set middle_span($k) [list [lindex $xs 0] [lindex $xs end]]
 
     # Output, carried to the gate centre
     set xs [columns $pb 1]
@@ -311,10 +312,11 @@ line_pin vlo m2 $vlo_y [lindex $vlo_xs 0] [lindex $vlo_xs 1] $track_width $index
 incr index
 line_pin vss m1 [expr {$y0 + $ring_width / 2.0}] $x0 $x1 $ring_width $index
 
-# Outputs, which the phase benches read
+# Outputs and middle nodes, which the phase benches read
 foreach {k outer inner out g cap res} $gates {
     set x $gx($k)
     pin $out m3 [expr {$x - 0.2}] [expr {$n_o_y - 1.0}] [expr {$x + 0.2}] [expr {$n_o_y - 0.3}]
+    line_pin [string replace $out 0 0 p] m2 $p_mid_y {*}$middle_span($k) $track_width {}
 }
 
 # ----------------------------------------------------------------------------
