@@ -25,6 +25,8 @@ Xloadq qqp qqn igqp igqn vgif ifqp ifqn isqp isqn vdd vss           dl_loads_iq
 * estimates then count a second time, so the extracted figures err low on gain.
 Cwire_gp    gp    vss 10f
 Cwire_gn    gn    vss 10f
+* These four are the wire between dl_lo_iq and dl_lo_phases alone. Drawn, the
+* two cells hold about 30 fF more of each output (make iq-extracted).
 Cwire_xip   xip   vss 5f
 Cwire_xin   xin   vss 5f
 Cwire_xqp   xqp   vss 5f
