@@ -502,16 +502,72 @@ is plotted below.
 .. image:: plots/two_tone.png
    :width: 480
 
-11. Open items
+11. Quadrature version
+======================
+
+dome_ladder_iq shares dl_bias and dl_rf_input with the single mixer and
+drives two switching quads, I and Q, from one RF pair with 25% LO phases
+made by four NOR gates from two self-biased inverter pairs. Its pins, rows
+and figures in CI are those of the README (section 3), with the quadrature
+cells as schematics. The four quadrature cells are drawn, and their own
+configurations (dome_ladder_core_iq, dome_ladder_loads_iq,
+dome_ladder_lo_iq, dome_ladder_lo_phases) hold DRC, LVS, extraction and
+one row each. Extracted finger by finger they make every run of the
+quadrature configuration four to five times slower than CI's time holds,
+so the whole configuration with them extracted runs as ``make
+iq-extracted`` (README, section 3).
+
+The image rejection follows the LO's own quadrature error at the pins.
+Nominal runs with Q lagging I by 90 degrees plus the error (``make
+iq-lo-error``, run on 2026-12-24 at commit d70493c, every quadrature cell a
+schematic, no mismatch) are listed in the following table, in dB. The
+first line is the nominal image rejection with the quadrature cells as
+schematics.
+
+==============  ====  =======  ======  ============  =======
+LO error (deg)  tt    ss_cold  ss_hot  ss_hot_lowrc  ff_cold
+==============  ====  =======  ======  ============  =======
+0               65.7  64.9     62.1    66.2          76.4
+1               42.4  42.6     41.4    40.6          42.8
+2               36.3  36.3     35.2    34.5          36.8
+3               32.8  32.7     31.6    30.9          33.3
+==============  ====  =======  ======  ============  =======
+
+The 25% phases turn a quadrature error of the LO into unequal phase widths,
+and so mostly into I/Q gain error: at tt, 2 degrees at the pins gave
+0.26 dB of gain error and 0.19 degrees of phase error in a schematic run.
+About 1 degree at the pins is worth as much as the mismatch sigma of the
+cells (ported-design note, section 9).
+
+The layouts of the four quadrature cells are shown below: the core
+(sub-tail and RF pair at the bottom, the IF row, the two switch rows with
+the phase lines between them), one path's loads (IF array, quad loads,
+capacitors), the LO inverters with their header and couplings, and the
+phase gates (input tracks, gates, couplings, bias resistors).
+
+.. image:: plots/dl_core_iq_layout.png
+   :width: 480
+
+.. image:: plots/dl_loads_iq_layout.png
+   :width: 480
+
+.. image:: plots/dl_lo_iq_layout.png
+   :width: 480
+
+.. image:: plots/dl_lo_phases_layout.png
+   :width: 240
+
+12. Open items
 ==============
 
 Every item still open is listed in signoff/pending, which CI prints. At
 this release they are the noise-figure stretch row, unmet after three
 recorded attempts (section 6); the device voltage with en low at ff_cold in
 both top cells, unmet after three recorded attempts (section 8); and, of
-the quadrature version, the cells not yet drawn (every cell but dl_bias and
-dl_rf_input), the image-rejection stretch row, and the phase gates, whose
-output rises 25 mV above the 1.98 V budget at ff_cold. signoff/pending also
-notes that signoff does not read the noise-figure row's records, which a
-test of the project reads instead. The quadrature version itself is
-described in the README.
+the quadrature version, the image-rejection stretch row after three
+recorded resize attempts, the device voltage with the LO running at
+ff_cold (lo_stress_iq), the LO chain's wiring budget, and the quadrature
+configuration with its drawn cells extracted, which runs outside CI.
+signoff/pending also notes that signoff does not read the noise-figure
+row's records, which a test of the project reads instead. The quadrature
+version itself is described in the README.

@@ -178,8 +178,10 @@ switch gates and biased from vglo, so that one switch on each side
 conducts in each quarter of the LO period and a stopped LO leaves every
 switch gate at vglo. Each path has its own quad loads with capacitance to
 vdd, a degenerated IF pair and an IF output into 1 kohm and 0.5 pF. dl_bias
-and dl_rf_input are reused unchanged and simulated from their layouts. The
-quadrature cells are schematics with the top cell's estimated wire loads.
+and dl_rf_input are reused and simulated from their layouts. The four
+quadrature cells are drawn, each with a configuration of its own. In CI
+the quadrature configuration simulates them as schematics with the top
+cell's estimated wire loads (see below).
 
 ```
       en  iref
@@ -213,13 +215,14 @@ pins doubled, as listed in the following table.
 
 The rows of signoff/dome_ladder_iq.toml are the project's own, with the
 single mixer's limits per path. The figures below come from `signoff run
-signoff/dome_ladder_iq.toml` in the clean-clone CI run at commit 6809085,
+signoff/dome_ladder_iq.toml` in the clean-clone CI run at commit d70493c,
 which ended in SIGNOFF OPEN, with the one failure on the pending list (the
-device stress with en low at ff_cold), with dl_bias and dl_rf_input
-extracted and the other cells on the schematic. Its planted fault, the I
+device stress with en low and with the LO running at ff_cold), with
+dl_bias and dl_rf_input extracted and the quadrature cells on the
+schematic. Its planted fault, the I
 phase lines g0 and g180 crossed in the top cell, inverts the I path and is
-caught by irr_tt, a one-corner copy of the irr row, which reads -56.9 to
--44.5 dB over its 10 samples. With the RF above
+caught by irr_tt, a one-corner copy of the irr row, which reads -56.2 to
+-43.8 dB over its 10 samples. With the RF above
 the LO, the wanted tone of I + jQ lies at -100 MHz, and the image rejection
 is the power ratio of the tones at -100 and +100 MHz.
 
@@ -228,13 +231,14 @@ is the power ratio of the tones at -100 and +100 MHz.
 | Gain at 2.4 GHz, lower path, every corner | 6 dB or more | 7.43 dB | iq_cg, ss_hot_lowrc |
 | Gain at 1.0 GHz less gain at 2.4 GHz | within 3 dB | +0.82 dB | iq_cg, ss_hot_lowrc |
 | Gain at 3.0 GHz less gain at 2.4 GHz | within 3 dB | -0.74 dB | iq_cg, ss_hot_lowrc |
-| Image rejection, 3.0 GHz, 10 mismatch samples | 30 dB or more | 38.79 dB | iq_irr, ss_cold sample 5 |
-| Image rejection (stretch) | 40 dB or more | 38.79 dB, unmet | iq_irr, ss_cold sample 5 |
+| Image rejection, 3.0 GHz, 10 mismatch samples | 30 dB or more | 38.52 dB | iq_irr, ss_cold sample 5 |
+| Image rejection (stretch) | 40 dB or more | 38.52 dB, unmet | iq_irr, ss_cold sample 5 |
 | IIP3, worse path, typical | -2 dBm or more | +1.73 dBm | iq_iip3, tt |
-| LO isolation, 10 mismatch samples | 30 dB or more | 47.16 dB | iq_lo_ft, ff_cold sample 7 |
+| LO isolation, 10 mismatch samples | 30 dB or more | 49.07 dB | iq_lo_ft, ff_cold sample 5 |
 | Total power, typical | 22 mW or less | 20.25 mW | iq_power, tt |
 | LO inverter loop phase margin | 45 deg or more | 80.7 deg | iq_lo_loop, ss_hot_lowrc |
 | Start-up settling | 1000 ns or less | 408 ns | iq_startup, ss_hot |
+| Largest voltage across a device, LO running | 1.98 V or less | 1.985 V, unmet | iq_lo_stress, ff_cold (phase gate, vss to o180) |
 | vdd pin current, en low, LO and RF running | 10 uA or less | 0.143 uA | iq_pd, ss_hot |
 | iref pin voltage, en low | 0.3 V or less | 0.027 V | iq_pd, ss_hot |
 | Largest voltage across a device, en low | 1.98 V or less | 1.988 V, unmet | iq_pd, ff_cold (switch, g270 to qqp) |
@@ -247,10 +251,82 @@ The IF tone settles within 1 dB 240 to 340 ns after en rises, 60 ns inside
 the 400 ns cap at ss_cold, its slowest corner. The power at tt fell from
 20.88 to 20.25 mW with the wider IF-bias replica.
 
+The drawn quadrature cells are listed in the following table, with the
+figures of their own configurations in the clean-clone CI run at commit
+d70493c. Each
+holds DRC, LVS and extraction of its cell and one row on it, with the
+other quadrature cells as schematics.
+
+| Configuration | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| dome_ladder_core_iq | Lower path's gain at 2.4 GHz | 6 dB or more | 6.52 dB (ss_hot_lowrc) | 3365 um2 |
+| dome_ladder_loads_iq | Lower path's gain at 2.4 GHz | 6 dB or more | 7.34 dB (ss_hot_lowrc) | 11767 um2 |
+| dome_ladder_lo_iq | LO inverter loop phase margin | 45 deg or more | 79.8 deg (ss_cold) | 11959 um2 |
+| dome_ladder_lo_phases | Largest phase-edge skew | 0.29 ps or less | 0.218 ps (ss_hot) | 4926 um2 |
+
+dl_core_iq places the eight switches in two rows of four, each I switch
+beside its Q twin and the sn half the mirror image of the sp half, so that
+every phase and each of the I and Q groups has its centroid at the middle
+of the array. The four phase lines are of equal length between vss
+shields, and extract at 22.4 to 22.6 fF. vss shields also run between the
+I and Q IF tracks, which at first coupled by up to 7 fF and held the
+nominal image rejection at 46.9 dB (failure notes, section 4.14). Its
+planted fault, the I drops of two sp switches taken from each other's
+phase lines, is caught by its row. dl_loads_iq is drawn once and placed
+twice, with the IF load and degeneration units of both sides in one array
+with end dummies, the quad loads mirrored between dummies, and each 3 pF
+IF coupling split into two MIM units. Its planted fault, one unit of the p
+load string taking its end from the n string, is caught by its row.
+dl_lo_iq places the four inverters in one row, I Q Q I, with the header in
+four units of 30 fingers beside them, and drops 24.2 mV at tt extracted.
+dl_lo_phases places the four NOR gates in one mirrored row, each output
+dropping straight to its coupling (12.4 fF each, within 0.01 fF), and runs
+the four input nets over the PMOS row between vss shields. Its row bounds
+the skew of each phase edge from its quarter-period place at 0.29 ps,
+0.3 degrees at 2.9 GHz, the drawn wiring's share of the phase error, and
+its planted fault, g0 and g90 crossed in the script and the schematic, is
+caught there. Each inverter output extracts about 30 fF across the two
+cells against its 20 fF budget, which signoff/pending lists.
+
+Extracted finger by finger, dl_core_iq holds 276 transistors against 14 in
+its schematic, and a run of the image-rejection bench takes 113 s against
+23 s. With every quadrature row at its samples and corners, CI would pass
+its 150 core-minutes (dome-ladder architecture, section 16), so CI keeps
+the quadrature cells as schematics in signoff/dome_ladder_iq.toml and
+`make iq-extracted` runs the whole configuration with the drawn cells
+from their layouts (`-D quad_layout=build/layout/{cell}.gds`), which
+signoff/pending lists. Its run of 2026-12-24 at commit 0bda248, with dl_core_iq and dl_loads_iq
+extracted and the two LO cells still schematics, took 1515 s on 6 cores
+for the spec check alone (sweeps/results/iq_extracted.txt). Every row was
+met but the two stress rows at ff_cold (lo_stress_iq 1.985 V, pd_stress
+1.987 V), with the lowest gain 6.41 dB at ss_hot_lowrc, 20.28 mW at tt,
+37.62 dB of image rejection at worst (ss_cold sample 5) and 47.85 dB of LO
+isolation at worst (ff_cold sample 3). Its fault check failed, because the
+LO cells' layout keys were merged into the tree during the run and their
+GDS had not been built for the fault's copy. No run with all four
+quadrature cells extracted has been made through this target yet. The LO
+cells' own runs, with every cell extracted, read 6.34 dB at ss_hot_lowrc
+and 21.37 mW at tt (iq_cg and iq_power in the LO cells' work tree).
+
+The image rejection budget is set by the contribution table of the
+ported-design note (section 9), `make iq-contributions`, which offsets one
+device of each matched group by one sigma of its mismatch. It predicts
+sigmas of 0.062 dB and 0.223 degrees at tt and 0.081 dB and 0.317 degrees
+at ss_cold, against the target of 0.046 dB and 0.15 degrees. Fifty
+samples at each corner (`make iq-irr-50`) read 0.077 dB and 0.20 degrees
+at tt and 0.096 dB and 0.25 degrees at ss_cold, with three and four
+samples under 40 dB. Three recorded resize attempts (`make
+iq-contribution-attempts`) reached 0.050 dB and 0.261 degrees at best at
+ss_cold, where the switches' thresholds against the slow phase edges set
+the phase, so the stretch row stays pending (failure notes, section 3.6).
+The row lo_stress_iq reads the largest device voltage with the LO running
+at 0.9 and 2.9 GHz; at ff_cold a phase gate's output overshoots its rail
+to about 1.985 V, over the 1.98 V limit, and the row is pending.
+
 The image rejection stretch row was met (40.82 dB) while every cell was a
 schematic, and missed once dl_bias and dl_rf_input were simulated from their
 layouts (37.31 dB at ss_cold sample 8 at commit cca3dbb, 38.79 dB at
-sample 5 now). Both cells feed the I and Q paths alike. `make iq-draws`
+sample 5 at commit 6809085, 38.52 dB at sample 5 at commit d70493c). Both cells feed the I and Q paths alike. `make iq-draws`
 prints the threshold offset that each of ten ss_cold samples gives 18
 transistors of the quadrature cells, with those two cells as schematics and
 as layouts. Its record of 2026-12-23 at commit 6333741
@@ -361,6 +437,17 @@ take about 40 s of wall time together.
 | dome_ladder_lo_buffer | 5 | 0.1 |
 | dome_ladder_loads | 5 | 0.8 |
 | all | 233 | 133.3 |
+
+The last clean-clone run, at commit d70493c on 2026-12-24, with the four
+drawn quadrature cells' configurations and the row lo_stress_iq, took
+1800 s of wall time and 169.0 core-minutes, over the budget of 150: the
+whole mixer 103.4, the quadrature version 40.3, the core configuration 6.2,
+dome_ladder_core_iq 9.0, dome_ladder_lo_phases 6.5, dome_ladder_loads_iq
+2.0 and the other five 1.6 core-minutes. The machine ran the same benches
+of the whole mixer about 12 to 25% slower than in the run at commit
+6809085 (lo_ft 3353 against 2992 core-seconds, no change to the whole
+mixer between them), and the four new configurations add 17.8
+core-minutes. The budget is open in signoff/pending.
 
 The first clean-clone run with power-down, at commit 3f5204b, took 1095 s
 for the whole mixer: the extracted dl_bias and dl_lo_buffer hold more
