@@ -64,34 +64,13 @@ proc dummy_block {name} {
             [right $name] [expr {[top $name] + $pad_reach}]
 }
 
-# Unit as placed by place in draw.tcl, with more generator values
-proc unit_place {name size fingers cy mirror values} {
-    global unit well_margin
-    set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
-    set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
-    set values [concat [list w $finger_width l [dict get $size l] nf $fingers guard 0] $values]
-    lassign [generate $name $device $values] x0 y0 x1 y1
-    select cell $name
-    set width [expr {$x1 - $x0}]
-    move w [on_grid [expr {$width / 2.0}]]um
-    move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
-    if {$mirror} {
-        sideways
-    }
-    select clear
-    set margin [expr {$device eq "pfet_01v8" ? $well_margin : 0.0}]
-    set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
-                         nf $fingers mirror $mirror margin $margin]
-    return $width
-}
-
 # Row as placed by row in draw.tcl, each member with its generator values
 proc unit_row {cy members} {
     global gap
     set x 0.0
     foreach member $members {
         lassign $member name size fingers mirror values
-        set width [unit_place $name $size $fingers $cy $mirror $values]
+        set width [place $name $size $fingers $cy $mirror $values]
         shift $name [expr {$x + $width / 2.0}]
         set x [expr {$x + $width + $gap}]
     }
@@ -321,7 +300,7 @@ set vdd_y [expr {$cy_h - 1.5}]
 set hlo_y [expr {$cy_h + 1.5}]
 
 foreach {sign name dn} {-1 header_left dummy_n_left 1 header_right dummy_n_right} {
-    set width [unit_place $name $header_size $header_fingers $cy_h [expr {$sign > 0}] {}]
+    set width [place $name $header_size $header_fingers $cy_h [expr {$sign > 0}] {}]
     set near [expr {$sign < 0 ? -[left $dn] : [right $dn]}]
     shift $name [expr {$sign * ($near + 0.4 + $width / 2.0)}]
     gate_bars $name
@@ -365,7 +344,7 @@ horizontal m3 $vdd_y [expr {$link_x(-1) - 0.5}] [expr {$link_x(1) + 0.5}] 1.0
 # ring and the drain rises on m3 to the header's drain track. With one gate
 # contact the generated box is uneven, and the pad sits 0.62 above the
 # unit's centre. The drain's via stack stands clear of the vglo line.
-unit_place xmhd $pulldown 1 [expr {$margin + [dict get $pulldown w] / 2.0}] 0 {botc 0}
+place xmhd $pulldown 1 [expr {$margin + [dict get $pulldown w] / 2.0}] 0 {botc 0}
 shift xmhd [get header_left cx]
 set cx [get xmhd cx]
 set cy [get xmhd cy]

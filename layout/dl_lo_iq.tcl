@@ -43,27 +43,6 @@ source layout/draw.tcl
 # A generated resistor has its m1 terminals 0.03 to 2.135 from either end.
 set terminal_mid 1.08
 
-# Unit as placed by place in draw.tcl, with more generator values
-proc unit_place {name size fingers cy mirror values} {
-    global unit well_margin
-    set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
-    set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
-    set values [concat [list w $finger_width l [dict get $size l] nf $fingers guard 0] $values]
-    lassign [generate $name $device $values] x0 y0 x1 y1
-    select cell $name
-    set width [expr {$x1 - $x0}]
-    move w [on_grid [expr {$width / 2.0}]]um
-    move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
-    if {$mirror} {
-        sideways
-    }
-    select clear
-    set margin [expr {$device eq "pfet_01v8" ? $well_margin : 0.0}]
-    set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
-                         nf $fingers mirror $mirror margin $margin]
-    return $width
-}
-
 # Row as placed by row in draw.tcl, each member with its generator values,
 # and a gap of centre_gap on the axis
 proc unit_row {cy members centre_gap} {
@@ -73,7 +52,7 @@ proc unit_row {cy members centre_gap} {
     set index 0
     foreach member $members {
         lassign $member name size fingers mirror values
-        set width [unit_place $name $size $fingers $cy $mirror $values]
+        set width [place $name $size $fingers $cy $mirror $values]
         shift $name [expr {$x + $width / 2.0}]
         incr index
         set x [expr {$x + $width + ($index == $count / 2 ? $centre_gap : $gap)}]
@@ -152,12 +131,12 @@ unit_row $cy_p $p_members 2.2
 
 set pitch [expr {[get xmpqp cx] - [get xmpip cx]}]
 foreach {mp mn cap res in out lo fb} $inverters {
-    unit_place $mn $nmos_size [dict get $nmos_size nf] $cy_n [get $mp mirror] $nmos_metal
+    place $mn $nmos_size [dict get $nmos_size nf] $cy_n [get $mp mirror] $nmos_metal
     shift $mn [get $mp cx]
 }
-unit_place dummy_n_left $nmos_size 1 $cy_n 0 {}
+place dummy_n_left $nmos_size 1 $cy_n 0 {}
 shift dummy_n_left [expr {[get xmnip cx] - $pitch}]
-unit_place dummy_n_right $nmos_size 1 $cy_n 1 {}
+place dummy_n_right $nmos_size 1 $cy_n 1 {}
 shift dummy_n_right [expr {[get xmnin cx] + $pitch}]
 
 # Header units, all in one well at vdd, ties between them
@@ -166,7 +145,7 @@ set x 0.0
 set header_names {}
 for {set k 0} {$k < $header_units} {incr k} {
     set name header_$k
-    set width [unit_place $name $header_size $header_fingers $cy_h [expr {$k >= $header_units / 2}] {}]
+    set width [place $name $header_size $header_fingers $cy_h [expr {$k >= $header_units / 2}] {}]
     shift $name [expr {$x + $width / 2.0}]
     set x [expr {$x + $width + $header_gap}]
     lappend header_names $name
@@ -356,7 +335,7 @@ set enb_y [bar_y header_0 bottom]
 # Rail pull-down beyond the right end of the header. Its left column is the
 # drain, which rises on m2 to the rail track, and its source leaves to the
 # right and rises to the substrate tie.
-unit_place xmhd $pulldown 1 $cy_h 0 {}
+place xmhd $pulldown 1 $cy_h 0 {}
 shift xmhd [expr {$header_edge + 5.0}]
 gate_bars xmhd
 set x [get xmhd cx]

@@ -45,27 +45,6 @@ source layout/draw.tcl
 # Local helpers
 # ----------------------------------------------------------------------------
 
-# Unit as placed by place in draw.tcl, with more generator values
-proc unit_place {name size fingers cy mirror values} {
-    global unit well_margin
-    set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
-    set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
-    set values [concat [list w $finger_width l [dict get $size l] nf $fingers guard 0] $values]
-    lassign [generate $name $device $values] x0 y0 x1 y1
-    select cell $name
-    set width [expr {$x1 - $x0}]
-    move w [on_grid [expr {$width / 2.0}]]um
-    move n [on_grid [expr {$cy - ($y1 - $y0) / 2.0}]]um
-    if {$mirror} {
-        sideways
-    }
-    select clear
-    set margin [expr {$device eq "pfet_01v8" ? $well_margin : 0.0}]
-    set unit($name) [dict create cx 0.0 cy $cy width $width half [expr {$finger_width / 2.0}] \
-                         nf $fingers mirror $mirror margin $margin]
-    return $width
-}
-
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
@@ -135,7 +114,7 @@ foreach {k outer inner out g cap res} $gates {
     foreach {name size cy sign values} [list \
             xp${k}a $pmos_size $cy_p -1 $pmos_metal xp${k}b $pmos_size $cy_p 1 $pmos_metal \
             xn${k}b $nmos_size $cy_n -1 $nmos_metal xn${k}a $nmos_size $cy_n 1 $nmos_metal] {
-        set width [unit_place $name $size [dict get $size nf] $cy $mirror $values]
+        set width [place $name $size [dict get $size nf] $cy $mirror $values]
         if {$name eq "xp${k}a"} {
             set offset [expr {0.3 + $width / 2.0}]
         }

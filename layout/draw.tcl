@@ -95,11 +95,11 @@ proc pin {name layer x0 y0 x1 y1 {index {}}} {
 
 # Place a unit centred at (0, cy) and return its diffusion width. The size
 # may name the device (nfet_01v8 unless given).
-proc place {name size fingers cy {mirror 0}} {
+proc place {name size fingers cy {mirror 0} {values {}}} {
     global unit well_margin
     set finger_width [on_grid [expr {[dict get $size w] / double([dict get $size nf])}]]
     set device [expr {[dict exists $size device] ? [dict get $size device] : "nfet_01v8"}]
-    set values [list w $finger_width l [dict get $size l] nf $fingers guard 0]
+    set values [concat [list w $finger_width l [dict get $size l] nf $fingers guard 0] $values]
     lassign [generate $name $device $values] x0 y0 x1 y1
     select cell $name
     set width [expr {$x1 - $x0}]
