@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# core_iq_cg_2g4_post.py  I and Q gain at 2.4 GHz on the drawn IQ core
+# iq_cg_2g4_post.py  I and Q gain at 2.4 GHz on a drawn IQ cell
 # ----------------------------------------------------------------------------
 
 import os
@@ -16,7 +16,7 @@ PATHS = {"i": ("ifip", "ifin"), "q": ("ifqp", "ifqn")}
 
 
 def main():
-    record = read_record(Path(os.environ["SIGNOFF_DIR"]) / "core_iq_cg_2g4.data")
+    record = read_record(Path(os.environ["SIGNOFF_DIR"]) / "iq_cg_2g4.data")
     figures = {f"cg_{path}_2g4_db": gain_db(record, 2.4e9, output)
                for path, output in PATHS.items()}
     figures["cg_2g4_db"] = min(figures.values())
@@ -27,4 +27,4 @@ if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        sys.exit(f"core_iq_cg_2g4_post: {error}")
+        sys.exit(f"iq_cg_2g4_post: {error}")

@@ -20,7 +20,7 @@ loads_iq_cg_2g4 bench
 set wr_singlescale
 set wr_vecnames
 tran 1p 60n 0 2p
-wrdata cg_iq_2g4.data v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
+wrdata iq_cg_2g4.data v(rfp) v(rfn) v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 
 .end
