@@ -392,9 +392,15 @@ tone power on transistors with every cell extracted (`make iip3-power`,
 -35 to -15 dBm a tone at every corner), and IIP3 against tone power, RF
 frequency and iref through the model. The quadrature version's records
 come from `make iq-sweeps` (phase trial, stack margins, power by block, the
-mismatch corners left out of CI, and the mismatch draws of the quadrature
+mismatch corners left out of CI, the mismatch draws of the quadrature
 cells with the shared cells as schematics and as layouts, `make
-iq-draws`). `make
+iq-draws`, the contribution table, `make iq-contributions`, and image
+rejection against the LO's quadrature error, `make iq-lo-error`). `make
+iq-contribution-attempts` judges each recorded resize attempt
+(sweeps/attempts/irr_attempt_*.patch) with the contribution table, `make
+iq-irr-50` records fifty image-rejection samples at tt and ss_cold, and
+`make iq-extracted` runs the whole quadrature sign-off with the drawn
+quadrature cells extracted, which CI's time does not hold. `make
 nf-attempts` applies each recorded attempt at the nf_dsb stretch row
 (sweeps/attempts) to a copy of the committed tree and records nf, cg and
 iip3 at tt, ss_cold and ss_hot_lowrc, which the locked row names. The plots in
