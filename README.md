@@ -222,7 +222,10 @@ dl_bias and dl_rf_input extracted and the quadrature cells on the
 schematic. Its planted fault, the I
 phase lines g0 and g180 crossed in the top cell, inverts the I path and is
 caught by irr_tt, a one-corner copy of the irr row, which reads -56.2 to
--43.8 dB over its 10 samples. With the RF above
+-43.8 dB over its 10 samples. The fault now aims at irr_nominal_tt, a
+nominal copy at tt with no samples, which a whole `signoff run
+signoff/dome_ladder_iq.toml` in the work tree after commit 9aeb05a read at
+65.7 dB, and at -65.7 dB with the fault, for one rerun in place of ten. With the RF above
 the LO, the wanted tone of I + jQ lies at -100 MHz, and the image rejection
 is the power ratio of the tones at -100 and +100 MHz.
 
