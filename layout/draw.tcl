@@ -310,3 +310,116 @@ proc write_cell {cell} {
     gds write $out/$cell.gds
     quit -noprompt
 }
+
+# ----------------------------------------------------------------------------
+# Resistor and capacitor units of the loads
+# ----------------------------------------------------------------------------
+
+# Resistor with its poly centred on x and its lower end at y
+proc resistor {name device values kind cx y} {
+    global res_width resistor_at
+    passive $name $device $values [expr {$cx - $res_width($kind) / 2.0}] $y
+    set resistor_at($name) [list $cx $y $kind]
+}
+
+# y of the middle of a terminal pad
+proc terminal {name side} {
+    global res_height pad_span resistor_at
+    lassign $resistor_at($name) cx y kind
+    lassign $pad_span($kind) inset reach
+    set middle [expr {($inset + $reach) / 2.0}]
+    if {$side eq "top"} {
+        expr {$y + $res_height($kind) - $middle}
+    } else {
+        expr {$y + $middle}
+    }
+}
+
+proc res_x {name} {
+    global resistor_at
+    lindex $resistor_at($name) 0
+}
+
+# m1 stub from a terminal to an m2 track
+proc tap {name side y} {
+    global stub_width
+    set x [res_x $name]
+    vertical m1 $x [terminal $name $side] $y $stub_width
+    via via1 $x $y v
+}
+
+# Resistor turned to lie along x, its poly centred on (cx, cy)
+proc lying_resistor {name device values kind cx cy} {
+    global lying_at
+    set box [generate $name $device $values clockwise]
+    lassign $box x0 y0 x1 y1
+    put_cell $name $box [expr {$cx - ($x1 - $x0) / 2.0}] [expr {$cy - ($y1 - $y0) / 2.0}]
+    set lying_at($name) [list $cx $cy $kind]
+}
+
+# x of the middle of the terminal pad at one end (-1 left, 1 right)
+proc lying_pad {name end} {
+    global res_height pad_span lying_at
+    lassign $lying_at($name) cx cy kind
+    lassign $pad_span($kind) inset reach
+    expr {$cx + $end * ($res_height($kind) / 2.0 - ($inset + $reach) / 2.0)}
+}
+
+proc lying_tap {name end y} {
+    global stub_width lying_at
+    set x [lying_pad $name $end]
+    vertical m1 $x [lindex $lying_at($name) 1] $y $stub_width
+    via via1 $x $y v
+}
+
+# Both terminals of a dummy joined on m1
+proc short_out {name} {
+    global res_width res_height pad_span resistor_at
+    lassign $resistor_at($name) cx y kind
+    set half [expr {$res_width($kind) / 2.0 - 0.02}]
+    set inset [lindex $pad_span($kind) 0]
+    rect m1 [expr {$cx - $half}] [expr {$y + $inset}] [expr {$cx + $half}] \
+        [expr {$y + $res_height($kind) - $inset}]
+}
+
+# MIM unit with its m3 box from x0 to x0 + width, flipped on the n side
+proc capacitor {name values x0 y flip} {
+    global cap_box cap_flip
+    set box [passive $name cap_mim_m3_1 $values $x0 $y]
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set cap_box($name) $box
+    set cap_flip($name) $flip
+    return $box
+}
+
+# x of the top plate's middle
+proc top_plate_x {name} {
+    global cap_box cap_flip cap_skew
+    lassign $cap_box($name) x0 y0 x1 y1
+    set offset [expr {($x1 - $x0) / 2.0 - $cap_skew}]
+    expr {$cap_flip($name) ? $x1 - $offset : $x0 + $offset}
+}
+
+# Top plate down to an m2 track: m4 out of the cap, via3 below its m3, m3 on
+# The via3 lands 1.4 below the bottom plate, because other m3 must keep
+# 1.34 from the MIM and 1.2 from the bottom plate.
+proc top_plate_tap {name x y} {
+    global cap_box
+    set cap_y [lindex $cap_box($name) 1]
+    set drop [expr {$cap_y - 1.6}]
+    vertical m4 $x [expr {$cap_y + 0.8}] $drop
+    via via3 $x $drop
+    vertical m3 $x $drop $y
+    via via2 $x $y
+}
+
+# Bottom plate down to an m2 track on m3
+proc bottom_plate_tap {name x y} {
+    global cap_box
+    vertical m3 $x [expr {[lindex $cap_box($name) 1] + 0.5}] $y
+    via via2 $x $y
+}
