@@ -365,15 +365,17 @@ are listed in the following table.
 The limits are the project's: 10 uA of off current, 0.3 V at the iref pin,
 1.98 V across any two terminals of any device, 1000 ns of wake-up and 200 ns
 of shut-down. Every figure is met at every corner but the device voltage at
-ff_cold. There vdd is 1.98 V, and the LO, which still reaches the quad
-gates through the input couplings, the feedback resistors and the 60 fF
-output couplings, swings each quad gate a little below vss while the quad
-drains sit at vdd through the loads. Three recorded attempts (failure
-notes, section 3.5) brought it to 1.9905 V at best, each shunt that held a
-net at vss carrying the residual itself, and the row stays open. The
-wake-up time is set by the bias lines, whose capacitors charge from the
-reference current; the IF tone settles 33 to 76 ns before them in the
-single mixer.
+ff_cold. The off current is the leakage of the LO rail header, so with fast
+transistors at 1.98 V and 85 C it fails the 10 uA limit in both top cells,
+and the device voltage with en low fails there too. At ff_cold vdd is
+1.98 V, and the LO, which still reaches the quad gates through the input
+couplings, the feedback resistors and the 60 fF output couplings, swings
+each quad gate a little below vss while the quad drains sit at vdd through
+the loads. Three recorded attempts (failure notes, section 3.5) brought it
+to 1.9905 V at best, each shunt that held a net at vss carrying the
+residual itself, and the row stays open. The wake-up time is set by the
+bias lines, whose capacitors charge from the reference current; the IF
+tone settles 33 to 76 ns before them in the single mixer.
 
 9. Area and layout
 ==================

@@ -97,7 +97,9 @@ The stress row is met at the four corners where vdd is 1.8 V or less, and
 at ff_cold the quad gate's LO residual below vss against the quad drain at
 vdd exceeds the 1.98 V of vdd itself. Three recorded attempts reached
 1.9905 V at best (failure notes, section 3.5), and the row stays on the
-pending list.
+pending list. The off current is the leakage of the LO rail header, so
+with fast transistors at 1.98 V and 85 C it fails the 10 uA limit in both
+top cells, and the device voltage with en low fails there too.
 
 Power-down adds a PMOS header that feeds the LO buffer from a local LO
 rail, switched by the inverse of en that dl_bias makes, and pull-downs on
@@ -248,6 +250,8 @@ is the power ratio of the tones at -100 and +100 MHz.
 | Wake-up, en rising | 1000 ns or less | 524 ns | iq_wake_up, ss_hot |
 | Shut-down, en falling to 1% of the on current | 200 ns or less | 85.6 ns | iq_shut_down, ss_hot |
 
+With fast transistors at 1.98 V and 85 C the off current fails its limit
+here too (section 2, after the power-down table of dome_ladder).
 The quadrature LO chain's header (600 um) feeds the four inverters and the
 four phase gates from one rail and drops 22.6 mV at tt on the schematic.
 The IF tone settles within 1 dB 240 to 340 ns after en rises, 60 ns inside
