@@ -748,7 +748,6 @@ chain's 450 um header 30.0 mV (schematic), against 25 mV. They are now
 260 um (20.8 mV) and 600 um (22.6 mV). The drawn header keeps about 4 mV
 for the rail's wire resistance, which the extraction leaves out.
 
-
 5.4 Header leakage with fast transistors, hot
 ---------------------------------------------
 
@@ -761,5 +760,5 @@ fast transistors at 1.98 V and 85 C that leakage fails the 10 uA limit in
 both top cells, and the device voltage with en low of dome_ladder fails
 there too. No run of the project's own covers that case. The circuit is
 unchanged: the datasheet (section 8), the README and the pending row of
-pd_stress now say so. A fix has to cut the header's leakage without raising its drop
-with en high; none has been tried.
+pd_stress now say so. A fix has to cut the header's leakage without
+raising its drop with en high; none has been tried.
