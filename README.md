@@ -451,7 +451,7 @@ take about 40 s of wall time together.
 | dome_ladder_loads | 5 | 0.8 |
 | all | 233 | 133.3 |
 
-The last clean-clone run, at commit d70493c on 2026-12-24, with the four
+The clean-clone run at commit d70493c on 2026-12-24, with the four
 drawn quadrature cells' configurations and the row lo_stress_iq, took
 1800 s of wall time and 169.0 core-minutes, over the budget of 150: the
 whole mixer 103.4, the quadrature version 40.3, the core configuration 6.2,
@@ -460,7 +460,13 @@ dome_ladder_core_iq 9.0, dome_ladder_lo_phases 6.5, dome_ladder_loads_iq
 of the whole mixer about 12 to 25% slower than in the run at commit
 6809085 (lo_ft 3353 against 2992 core-seconds, no change to the whole
 mixer between them), and the four new configurations add 17.8
-core-minutes. The budget is open in signoff/pending.
+core-minutes. The last clean-clone run, at commit 56bd5b2 on 2026-12-24,
+took 1984 s of wall time in `make test` and 187.0 core-minutes: the whole
+mixer 121.0, the quadrature version 40.1, dome_ladder_core_iq 10.0,
+dome_ladder_lo_phases 6.3, the core configuration 6.2 and the other six
+3.4. No bench of the whole mixer changed from d70493c, and its lo_ft
+runs took 4074 against 3353 core-seconds. The budget is open in
+signoff/pending.
 
 The first clean-clone run with power-down, at commit 3f5204b, took 1095 s
 for the whole mixer: the extracted dl_bias and dl_lo_buffer hold more
